@@ -1,0 +1,30 @@
+# ============================================================================
+# Makefile  --  build, run and test dasrefcal
+# ============================================================================
+
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON     ?= python3
+BUILD      := build
+
+LEAVES     := dt_pair r_ratio core_mirror in_pair fc_stage trim_dac startup sa_latch cal_switch
+LEAF_SPICE := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlists logic run test clean
+
+all: netlists logic
+
+# ----------------------------------------------------------------------------
+# Leaf netlists from xschem
+# ----------------------------------------------------------------------------
+
+netlists: $(LEAF_SPICE)
+
+# An empty HOME has no .xschem folder, without which xschem writes no netlist.
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
+	@test -s $@
+
+clean:
+	rm -rf $(BUILD)

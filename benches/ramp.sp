@@ -1,0 +1,79 @@
+* ramp: whole reference with its logic after a supply ramp
+* ============================================================================
+* ramp.sp  --  power-up, calibration and settling of dasrefcal
+* ============================================================================
+
+.include ../spice/dasrefcal.spice
+
+.param vdd=1.8
+.param tramp=10u
+.param tstop={tramp+60u}
+.param trst={tramp+2u}
+.csparam tramp={tramp}
+.csparam tstop={tstop}
+.csparam vsupply={vdd}
+
+* supply ramp through the source impedance of the chip supply
+vsup  sup   0 pwl(0 0 {tramp} {vdd})
+rsup  sup   vdd 2
+vgnd  vss   0 0
+
+* 1 MHz clock and power-on reset from kit buffers on the same supply
+vclk  clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+rclk  clk_src clk_in 1k
+xbclk clk_in vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
+vrst  rst_src 0 pwl(0 0 {trst} 0 {trst+10n} {vdd})
+rrst  rst_src rst_in 1k
+xbrst rst_in vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
+
+xdut vdd vss vref clk rst_n done dasrefcal
+
+* reference buffer inputs and wiring
+xcload vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=31 mf=1 m=1
+
+.control
+set num_threads=1
+save v(vref) v(done) v(xdut.cal) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) i(vsup) v(vdd)
+tran 20n $&tstop 0 100n
+
+let vh = vsupply/2
+let tend = tstop - 0.5u
+meas tran vref avg v(vref) from=$&tend to=$&tstop
+let vref_mv = vref*1000
+print vref_mv
+
+* reference before calibration, just before cal rises
+meas tran tcal when v(xdut.cal)=$&vh rise=1
+let tpre = tcal - 0.1u
+meas tran vref_precal find v(vref) at=$&tpre
+
+* done, then the last sample outside the 0.5% band
+meas tran tdone when v(done)=$&vh rise=1
+let outside = abs(v(vref) - vref) gt 0.005*vref
+let tlast = vecmax(outside*time)
+let tready = tdone
+if tlast > tdone
+  let tready = tlast
+end
+let ready_us = (tready - tramp)*1e6
+print ready_us
+
+* supply current after done, logic included
+let tidd = tdone + 10u
+meas tran isup avg i(vsup) from=$&tdone to=$&tidd
+let idd_ua = -isup*1e6
+print idd_ua
+
+* code found
+meas tran c0 find v(xdut.t0) at=$&tend
+meas tran c1 find v(xdut.t1) at=$&tend
+meas tran c2 find v(xdut.t2) at=$&tend
+meas tran c3 find v(xdut.t3) at=$&tend
+meas tran c4 find v(xdut.t4) at=$&tend
+meas tran c5 find v(xdut.t5) at=$&tend
+let code = (c0 gt vh) + 2*(c1 gt vh) + 4*(c2 gt vh) + 8*(c3 gt vh) + 16*(c4 gt vh) + 32*(c5 gt vh)
+print code
+wrdata ramp_wave.txt v(vref) v(done) v(xdut.cal) v(vdd)
+.endc
+
+.end
