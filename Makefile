@@ -23,7 +23,7 @@ netlists: $(LEAF_SPICE)
 # An empty HOME has no .xschem folder, without which xschem writes no netlist.
 $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
 	@test -s $@
 
 clean:

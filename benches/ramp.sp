@@ -36,20 +36,28 @@ set num_threads=1
 save v(vref) v(done) v(xdut.cal) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) i(vsup) v(vdd)
 tran 20n $&tstop 0 100n
 
+* Copy the output first, because the measure named vref shadows v(vref).
+let vout = v(vref)
 let vh = vsupply/2
 let tend = tstop - 0.5u
-meas tran vref avg v(vref) from=$&tend to=$&tstop
+meas tran vref avg vout from=$&tend to=$&tstop
 let vref_mv = vref*1000
 print vref_mv
 
-* reference before calibration, just before cal rises
-meas tran tcal when v(xdut.cal)=$&vh rise=1
+* cal and done edges, taken from the samples so that a calibration that
+* never ends gives a late time rather than a failed measure
+let cal_high = v(xdut.cal) gt vh
+let tcal = vecmin(time + (1 - cal_high))
+if tcal > tend
+  let tcal = tend
+end
 let tpre = tcal - 0.1u
-meas tran vref_precal find v(vref) at=$&tpre
+meas tran vref_precal find vout at=$&tpre
 
 * done, then the last sample outside the 0.5% band
-meas tran tdone when v(done)=$&vh rise=1
-let outside = abs(v(vref) - vref) gt 0.005*vref
+let done_high = v(done) gt vh
+let tdone = vecmin(time + (1 - done_high))
+let outside = abs(vout - vref) gt 0.005*vref
 let tlast = vecmax(outside*time)
 let tready = tdone
 if tlast > tdone
@@ -58,9 +66,13 @@ end
 let ready_us = (tready - tramp)*1e6
 print ready_us
 
-* supply current after done, logic included
-let tidd = tdone + 10u
-meas tran isup avg i(vsup) from=$&tdone to=$&tidd
+* supply current over 10 us after done, logic included
+let tidd = tdone
+if tidd > tstop - 10u
+  let tidd = tstop - 10u
+end
+let tidd_end = tidd + 10u
+meas tran isup avg i(vsup) from=$&tidd to=$&tidd_end
 let idd_ua = -isup*1e6
 print idd_ua
 
@@ -73,7 +85,7 @@ meas tran c4 find v(xdut.t4) at=$&tend
 meas tran c5 find v(xdut.t5) at=$&tend
 let code = (c0 gt vh) + 2*(c1 gt vh) + 4*(c2 gt vh) + 8*(c3 gt vh) + 16*(c4 gt vh) + 32*(c5 gt vh)
 print code
-wrdata ramp_wave.txt v(vref) v(done) v(xdut.cal) v(vdd)
+wrdata ramp_wave.txt vout v(done) v(xdut.cal) v(vdd)
 .endc
 
 .end

@@ -10,6 +10,8 @@
 .param tstop={tramp+40u}
 .csparam tramp={tramp}
 .csparam tstop={tstop}
+.csparam vstuck_low=0.45
+.csparam vstuck_high=0.9
 
 * supply ramp through the source impedance of the chip supply
 vsup  sup   0 pwl(0 0 {tramp} {vdd})
@@ -41,6 +43,15 @@ let tlast = vecmax(outside*time)
 let up_us = (tlast - tramp)*1e6
 if up_us < 0
   let up_us = 0
+end
+
+* A core left off or a loop latched at a rail settles far from any
+* reference value, so such a run is reported as never up.
+if vref_up < vstuck_low
+  let up_us = 1000
+end
+if vref_up > vstuck_high
+  let up_us = 1000
 end
 print up_us
 wrdata startup_wave.txt v(vref) v(xdut.xanalog.vg) v(xdut.core_ok) v(vdd)

@@ -1,0 +1,14 @@
+* error_amp.spice
+* ============================================================================
+* error_amp.spice  --  folded-cascode error amplifier with trim DAC
+* ============================================================================
+
+.subckt error_amp vdd vss inp inn out ib_amp ib_dac t0 t1 t2 t3 t4 t5
+xpair  inp inn fp fn tail vss                     in_pair
+xstage vdd vss ib_amp tail fp fn out              fc_stage
+xdac   vdd vss ib_dac t0 t1 t2 t3 t4 t5 fp fn     trim_dac
+
+* wire load estimates, folding nodes
+cw_fp fp vss 20f
+cw_fn fn vss 20f
+.ends error_amp
