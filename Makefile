@@ -10,7 +10,7 @@ BUILD      := build
 LEAVES     := dt_pair r_ratio core_mirror in_pair fc_stage trim_dac startup sa_latch cal_switch
 LEAF_SPICE := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists logic run test clean
+.PHONY: all netlists logic run test pytest signoff clean
 
 all: netlists logic
 
@@ -25,6 +25,31 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
 	@test -s $@
+
+# ----------------------------------------------------------------------------
+# One whole-circuit run at typical
+# ----------------------------------------------------------------------------
+
+run: all
+	signoff sim signoff/dasrefcal.toml ramp --corner tt
+	$(PYTHON) scripts/plot_ramp.py
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: all pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)
