@@ -54,6 +54,9 @@ foreach v $vlist
   meas dc vos_060 when v(out)=0.6
   meas dc vos_090 when v(out)=0.9
   meas dc vos_120 when v(out)=1.2
+  let gain = deriv(v(out))
+  meas dc out_low  find v(out) when gain=3162 rise=1
+  meas dc out_high find v(out) when gain=3162 fall=last
   destroy all
 
   dc vid -60m 60m 1m
