@@ -10,7 +10,7 @@ BUILD      := build
 LEAVES     := dt_pair r_ratio core_mirror in_pair fc_stage trim_dac startup sa_latch cal_switch
 LEAF_SPICE := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists logic run test pytest signoff clean
+.PHONY: all netlists logic logic-test run test pytest signoff clean
 
 all: netlists logic
 
@@ -40,7 +40,7 @@ run: all
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: all pytest signoff
+test: all pytest logic-test signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -50,6 +50,21 @@ signoff: all
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# ----------------------------------------------------------------------------
+# Calibration logic, synthesised to kit cells
+# ----------------------------------------------------------------------------
+
+logic: $(BUILD)/logic/cal_sar.spice
+
+$(BUILD)/logic/cal_sar.spice: rtl/cal_sar.sv scripts/synth_logic.py
+	TMPDIR=/tmp $(PYTHON) scripts/synth_logic.py --out $(BUILD)/logic
+
+# Icarus testbench of the RTL around a model of the amplifier and DAC
+logic-test: rtl/cal_sar.sv tests/logic/cal_sar_tb.sv
+	@mkdir -p $(BUILD)/work/logic
+	iverilog -g2012 -Wall -Wno-timescale -o $(BUILD)/work/logic/cal_sar_tb.vvp tests/logic/cal_sar_tb.sv rtl/cal_sar.sv
+	vvp -n $(BUILD)/work/logic/cal_sar_tb.vvp
 
 clean:
 	rm -rf $(BUILD)

@@ -13,6 +13,11 @@
 .csparam tstop={tstop}
 .csparam vsupply={vdd}
 
+* The kit cells race inside their flops at the default trtol of 7, and the
+* state machine then lands in a wrong state, so the truncation error is held
+* tight. KLU cuts the run time of the logic by a quarter.
+.options trtol=1 klu
+
 * supply ramp through the source impedance of the chip supply
 vsup  sup   0 pwl(0 0 {tramp} {vdd})
 rsup  sup   vdd 2

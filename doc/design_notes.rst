@@ -56,3 +56,63 @@ fixed unit into fp makes fn - fp equal to 2 code - 64 units.
 The gain holds at 70 dB only up to 1.09 V at that crossing, set by the folding
 source and PMOS cascode drops. VG of the core must stay below about 1.05 V
 there.
+
+2. DTMOST core and start-up
+===========================
+
+2.1 Pure PTAT current read the curvature too well
+-------------------------------------------------
+
+The first sizing took the DTMOST current as exactly PTAT. With the kit's
+res_high_po temperature coefficient in R1 the current is dVSG/R1(T), and the
+box TC of the sum read about 8 ppm/C worse. scripts/dt_char.py now uses
+dVSG/R1(T), runs tt, ss and ff, and picks the unit itself (256 um2 of gate,
+W/L 128/2 um in 8 fingers at 16 nA/um, 2.1 uA).
+
+2.2 Kit model bins that stop ngspice
+------------------------------------
+
+pfet_01v8 at W = 0.42 um, L = 20 um fails at ss, -20 C, pfet_01v8 with 2 um
+fingers at L = 1 um fails at every corner, and nfet_01v8 with 2 um fingers
+fails at L = 0.5 and 1 um. Those sizes are avoided, and every new size is
+checked at tt, ss and ff.
+
+2.3 The replica DTMOST loaded node A through its source junction
+----------------------------------------------------------------
+
+The source-well junction current of a unit is set mostly by the ends of each
+source strip (about 100 nA a strip), not by its width. One replica strip on
+node A lowered VREF by 2% and raised the TC to 283 ppm/C. Eight twins of the
+replica geometry on node C keep the 8:1 ratio for junction and channel alike.
+The replica and its twins still cost 12 to 16 ppm/C at tt and ss in a
+temperature sweep with a behavioural loop.
+
+2.4 The replica drain leaked when hot
+-------------------------------------
+
+With the replica drain at 0.4 to 0.5 V, its drain junction leaked at ff,
+85 C, and the core stuck with the pull-down half on. The NMOS sensor diode now
+holds the drain near 0.3 V.
+
+2.5 The start-up default needed the mirror
+------------------------------------------
+
+The first start-up held its decision node high through a leaker stack, which
+reached only about one threshold and took tens of microseconds to settle. The
+sense was inverted so that a low node means the core is off, which is the
+power-up state, and a 50 fF MIM capacitor keeps a fast supply edge from
+coupling it high.
+
+2.6 Weak-inversion mirror with unequal fingers
+----------------------------------------------
+
+A 2:1 weak-inversion mirror drawn with unequal finger widths gave 1:1.
+Ratioed devices now share one finger width.
+
+2.7 DT share of the branch current falls when hot
+-------------------------------------------------
+
+The DTMOST part of the branch current falls about 2.5 times from tt to the hot
+corners, so a core_ok threshold of ib_su/8 failed at sf, 85 C. The threshold is
+ib_su/16 plus one eighth of the start-up's own bias, 20 to 50% of the normal
+replica current.

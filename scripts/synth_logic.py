@@ -150,7 +150,7 @@ def write_spice(path, lines, counts):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Synthesise cal_sar and write its SPICE netlist")
     parser.add_argument("--rtl", default=os.path.join("rtl", f"{TOP}.sv"))
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "logic"))
     args = parser.parse_args()

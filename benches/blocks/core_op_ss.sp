@@ -22,7 +22,7 @@ let ibr3   = -@m.xcore.xmirror.xmp3.msky130_fd_pr__pfet_01v8_lvt[id]
 let gm1    = @m.xcore.xmirror.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm]
 let irep   = @m.xsu.xmrd.msky130_fd_pr__pfet_01v8[id]
 let isu    = i(vsense)
-print v(vref) v(vg) v(a) v(b) v(xcore.c) v(core_ok) v(xsu.x)
+print v(vref) v(vg) v(a) v(b) v(xcore.c) v(core_ok) v(xsu.z)
 print v(xcore.xmirror.s3) v(xcore.xmirror.d3) v(xcore.xmirror.ncas)
 print idt ibr ibr3 gm1 irep isu i(vamp) i(vdac) i(vcal_i) i(vsupply)
 .endc

@@ -16,19 +16,20 @@ bamp    0 vg i = min(max(2u * tanh((v(b) - v(a) - 12m) / 5m), -2u * min(v(vg) / 
 
 .control
 set num_threads=1
-foreach ramp 10e-6 100e-6
+* a 10 ns ramp leaves VG on CH at VDD with every mirror copy off
+foreach ramp 10e-9 10e-6 100e-6
   alterparam tramp = $ramp
   reset
   let tstop = $ramp + 30e-6
+  let tend = tstop - 50e-9
   tran 20n $&tstop uic
-  meas tran t_ok     when v(core_ok) = 0.81 rise=1
-  meas tran t_pd     when v(xsu.pd)  = 0.81 fall=1
-  meas tran vg_min   min  v(vg)      from=$ramp to=$&tstop
-  meas tran vg_end   find v(vg)      at=$&tstop
-  meas tran vref_end find v(vref)    at=$&tstop
-  meas tran isu_end  find i(vsense)  at=$&tstop
-  let ok_after_ramp = t_ok - $ramp
-  print ok_after_ramp
+  meas tran t_ok     when v(core_ok) = 0.81 rise=last
+  meas tran pd_end   find v(xsu.pd)  at=$&tend
+  meas tran vg_end   find v(vg)      at=$&tend
+  meas tran vref_end find v(vref)    at=$&tend
+  meas tran isu_end  find i(vsense)  at=$&tend
+  let up_us = (t_ok - $ramp) * 1e6
+  print up_us
   destroy all
 end
 .endc
