@@ -7,15 +7,16 @@
 
 .param vdd=1.8
 .param tramp=10u
-.param tstop={tramp+60u}
+.param tstop={tramp+50u}
 .param trst={tramp+2u}
 .csparam tramp={tramp}
 .csparam tstop={tstop}
 .csparam vsupply={vdd}
 
-* The kit cells race inside their flops at the default trtol of 7, and the
-* state machine then lands in a wrong state, so the truncation error is held
-* tight. KLU cuts the run time of the logic by a quarter.
+* The kit flops flip without a clock edge when ngspice steps across a quiet
+* stretch at the default trtol of 7, or at a maximum step of 100 ns, and the
+* state machine then lands in a wrong state. The truncation error and the
+* step are therefore held tight. KLU cuts the run time by a quarter.
 .options trtol=1 klu
 
 * supply ramp through the source impedance of the chip supply
@@ -39,7 +40,7 @@ xcload vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=31 mf=1 m=1
 .control
 set num_threads=1
 save v(vref) v(done) v(xdut.cal) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) i(vsup) v(vdd)
-tran 20n $&tstop 0 100n
+tran 10n $&tstop 0 10n
 
 * Copy the output first, because the measure named vref shadows v(vref).
 let vout = v(vref)

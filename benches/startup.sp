@@ -36,7 +36,7 @@ xcload vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=31 mf=1 m=1
 
 .control
 set num_threads=1
-save v(vref) v(vdd) v(xdut.xanalog.vg) v(xdut.core_ok)
+save v(vref) v(vdd) v(xdut.vg) v(xdut.core_ok)
 tran 20n $&tstop 0 100n
 
 let tend = tstop - 0.5u
@@ -59,7 +59,7 @@ if vref_up > vstuck_high
   let up_us = 1000
 end
 print up_us
-wrdata startup_wave.txt v(vref) v(xdut.xanalog.vg) v(xdut.core_ok) v(vdd)
+wrdata startup_wave.txt v(vref) v(xdut.vg) v(xdut.core_ok) v(vdd)
 .endc
 
 .end

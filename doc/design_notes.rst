@@ -116,3 +116,44 @@ The DTMOST part of the branch current falls about 2.5 times from tt to the hot
 corners, so a core_ok threshold of ib_su/8 failed at sf, 85 C. The threshold is
 ib_su/16 plus one eighth of the start-up's own bias, 20 to 50% of the normal
 replica current.
+
+3. Calibration logic, latch and switch
+======================================
+
+3.1 Kit flops misread at a loose truncation error
+-------------------------------------------------
+
+With ngspice's default trtol of 7, and still with trtol = 2, the synthesised
+state machine at transistor level left SETTLE at the wrong edge or never
+raised cal, while the same netlist passes at gate level in Icarus. It runs
+correctly with trtol = 1, so the whole-circuit testbenches set
+``.options trtol=1 klu``. KLU takes about a quarter off the run time (44 s
+against 59 s of CPU for 14 us of the logic alone at tt).
+
+3.2 Yosys saw every output as undriven
+--------------------------------------
+
+The check after mapping reported every output undriven until the Liberty file
+was read with ``read_liberty -lib``.
+
+3.3 Latch kickback decided the first latch
+------------------------------------------
+
+The first StrongARM, with 16 um2 of input pair, never flipped on a 2 mV input
+because its kickback decided it. The pair was halved and the tail lengthened.
+Kickback is still 50 to 150 mV on the inputs. Because out (about 0.3 pF) and
+vth (about 1.5 pF) carry unequal capacitance, part of it is differential.
+
+3.4 Latch hysteresis
+--------------------
+
+The first SR stage loaded the two StrongARM outputs differently depending on
+the stored q, which gave more than 2 mV of hysteresis. Matched inverters into a
+NOR latch removed it.
+
+3.5 Output switch in series with CH
+-----------------------------------
+
+At minimum size the out to vg switch had 38 kohm, which adds a zero-free series
+resistance to the hold capacitor inside the loop. It was widened to W = 2 um
+(8.9 kohm).

@@ -88,7 +88,7 @@ def calibration_deck(header, netlist):
     circuit = [line for line in circuit[1:]
                if not re.match(r"(?i)\s*\.(include|end\b)", line)
                and not re.match(r"(?i)\s*\.param\s+(vdd|tramp)\s*=", line)]
-    control = [".control", "tran 20n $&tstop 0 100n",
+    control = [".control", "tran 10n $&tstop 0 10n",
                "let tend = tstop - 0.5u", "let vh = vsupply/2"]
     for bit in range(6):
         control.append(f"meas tran c{bit} find v(xdut.t{bit}) at=$&tend")
