@@ -157,3 +157,28 @@ NOR latch removed it.
 At minimum size the out to vg switch had 38 kohm, which adds a zero-free series
 resistance to the hold capacitor inside the loop. It was widened to W = 2 um
 (8.9 kohm).
+
+4. Whole circuit
+================
+
+4.1 Phase margin at ss_cold
+---------------------------
+
+The first whole-circuit run (``signoff run``, schematic) gave 43.9 degrees of
+phase margin at ss_cold against 81 at tt, with the loop crossing near 80 kHz in
+both. At ss_cold the core alone (B - A against VG) lagged by 46 degrees at
+80 kHz, against 8 at tt, so a second pole of the core had moved down to the
+crossing. CH was doubled to 20 pF (eight MIM units), which halves the crossing
+frequency, and a res_high_po resistor of about 70 kohm in series with CH adds a
+zero near the crossing. The loop testbench now reads 82 degrees at ss_cold,
+103 at tt and 98 at ff_hot, with the crossing at 50 to 53 kHz.
+
+4.2 Slow, ringing start-up at ss_cold
+-------------------------------------
+
+With 44 degrees of margin, the start-up at ss_cold with a 10 us ramp took
+27 us to settle within 1% (startup testbench, schematic). The pull-down took VG
+to about 0.1 V, VREF overshot to 1.1 V, and the amplifier, whose output current
+is about 1 uA, slewed VG back and rang for several periods. A weaker pull-down
+alone did not help (27 us). With the compensation of 4.1 the same case settles
+in 7.1 us with the 10 us ramp and 4.3 us with the 100 us ramp.

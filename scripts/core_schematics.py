@@ -4,6 +4,8 @@
 # ============================================================================
 import os
 
+RZ_UNITS = 2
+CH_UNITS = 8
 OUT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "xschem")
 HEAD = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 PINS = {
@@ -132,9 +134,11 @@ for name, count, w, note in (("amp", 4, 36, "copy of 1 uA, W/L a quarter of MP1"
     chain(s, f"RS_{name}_", "vdd", f"s_{name}", count, *RC, f"RS scaled with the current, 0.3 V", body="vss")
     s.device("pfet_01v8_lvt", f"MB_{name}", {"D": f"ib_{name}", "G": "vg", "S": f"s_{name}", "B": f"s_{name}"},
              mos(w, 5, w // 18), note)
-for i in range(4):
-    s.device("cap_mim_m3_1", f"CH{i + 1}", {"c0": "vg", "c1": "vdd"}, "W=35 L=35 MF=1",
-             "CH = 4 x 2.5 pF, holds VG in calibration" if i == 0 else "part of CH")
+chain(s, "RZ", "vg", "vz", RZ_UNITS, 1, 100,
+      "RZ in series with CH, zero near the second pole of the loop at ss_cold")
+for i in range(CH_UNITS):
+    s.device("cap_mim_m3_1", f"CH{i + 1}", {"c0": "vz", "c1": "vdd"}, "W=35 L=35 MF=1",
+             f"CH = {CH_UNITS} x 2.5 pF, holds VG in calibration" if i == 0 else "part of CH")
 s.wirecap("CW_vg", "vg", "vss", "50f", "wire load estimate, VG to amplifier, switch and start-up")
 s.wirecap("CW_a", "a", "vss", "20f", "wire load estimate")
 s.wirecap("CW_b", "b", "vss", "20f", "wire load estimate")
