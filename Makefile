@@ -31,7 +31,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # ----------------------------------------------------------------------------
 
 run: all
-	signoff sim signoff/dasrefcal.toml ramp --corner tt
+	signoff sim signoff/dasrefcal.toml ramp --corner tt --samples 0 --at tramp=10u
 	$(PYTHON) scripts/plot_ramp.py
 
 # ----------------------------------------------------------------------------

@@ -138,16 +138,20 @@ covers it.
        ss_cold (10 steps, about 21 mV at VREF) passes every row.
      - Ramp runs at every corner with a built-in offset of each sign, VREF
        held within about one trim step of the matched value.
-     - Open: listed in the open items
+     - Forced-offset ramp runs at tt, ss_cold and ff_hot outside CI (design
+       notes, section 5); the row in the sign-off configuration is open
    * - C2
      - The reset code was defined both as the preset and as midscale.
-     - rst_n always loads the preset 111000; startup runs with a forced
-       offset of about 3 sigma of each sign; a stuck state reads as never up.
-     - Logic (reset loads the preset), startup testbench (stuck-state window)
+     - rst_n always loads the preset 111000, and the startup testbench
+       reports a run that settles outside 0.45 to 0.9 V as never up.
+     - Icarus testbench (reset in a step returns the preset), startup
+       testbench, forced-offset start-up runs outside CI (design notes,
+       section 5)
    * - C3
      - core_ok taken from B - A disappears when the loop regulates.
-     - core_ok from the current of a replica DTMOST.
-     - startup circuit, row startup and cal_time
+     - core_ok from the channel current of a replica DTMOST on node A,
+       compared with a fraction of a copy of the branch current.
+     - Rows startup and cal_time at every corner
    * - C4
      - A trimmed threshold mismatch of the input pair drifts by 0.35 times
        its value over the range, up to 51 ppm/C at three sigma.
