@@ -13,9 +13,8 @@
 .csparam vstuck_low=0.45
 .csparam vstuck_high=0.9
 
-* The kit cells race inside their flops at the default trtol of 7, and the
-* state machine then lands in a wrong state, so the truncation error is held
-* tight. KLU cuts the run time of the logic by a quarter.
+* Integration settings of the ramp testbench. The logic is held in reset
+* here, so the longer step of 100 ns is safe.
 .options trtol=1 klu
 
 * supply ramp through the source impedance of the chip supply

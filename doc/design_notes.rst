@@ -275,13 +275,13 @@ same corner without offset.
      - -6
      - 23
      - 652.1
-     - MATCHED_FF
+     - 649.5
      - 32.6
    * - ff_hot
      - +6
      - 40
      - 650.4
-     - MATCHED_FF
+     - 649.5
      - 27.5
 
 Every run ended within one trim step of the matched value, so the search

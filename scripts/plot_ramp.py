@@ -32,7 +32,7 @@ def main():
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
     top.plot(time_us, vref, label="VREF")
     top.set_ylabel("VREF (V)")
-    top.set_ylim(0, 1.0)
+    top.set_ylim(0, 1.3)
     top.grid(True)
     bottom.plot(time_us, vdd, label="VDD")
     bottom.plot(time_us, cal, label="cal")

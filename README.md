@@ -51,7 +51,44 @@ The top cell has the following ports.
 
 ## 3. Results
 
-RESULTS_TABLE
+All figures below come from the schematic: the xschem leaves with junction
+areas and estimated wire loads, the SPICE levels above them and the synthesised
+logic as kit cells, in ngspice. They were made by one `signoff run
+signoff/dasrefcal.toml` of this release, which ended in SIGNOFF OPEN (open
+items in `signoff/pending`). No layout is drawn yet, so no figure comes from an
+extracted layout. The corners are tt (1.8 V, 27 C), ss_cold (ss, high
+resistors and capacitors, 1.62 V, -20 C) and ff_hot (ff, low resistors and
+capacitors, 1.98 V, 85 C). The ramp figures hold for supply ramps of 10 and
+100 us.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| VREF after calibration (V) | 0.585 to 0.715, typical 0.60 to 0.70 | 0.6461 | 0.6474 to 0.6475 | 0.6495 | schematic |
+| VREF sigma after calibration, 30 seeds (mV) | 3 or less | 1.45 | | | schematic |
+| Calibration done, VREF within 0.5% (us after ramp end) | 50 or less | 30.3 to 30.9 | 27.5 to 28.7 | 30.1 to 30.6 | schematic |
+| Supply current after calibration (uA) | 40 or less | 23.1 | 20.5 | 27.0 | schematic |
+| Start-up within 1% (us after ramp end) | 20 or less | 0 to 7.2 | 4.3 to 7.1 | 0 to 7.6 | schematic |
+| Phase margin, loop broken at VG (deg) | 45 or more | 102.5 | 81.7 | 97.9 | schematic |
+| Loop crossing frequency (kHz) | | 53 | 53 | 50 | schematic |
+| Supply rejection at 1 kHz (dB) | 40 or more | 62.7 | 64.9 | 67.9 | schematic |
+| Temperature coefficient, box, -20 to 85 C (ppm/C) | 80 or less, stretch 40 | 37.3 | 57.9 | 23.3 | schematic |
+| Code found (no mismatch) | | 011111 | 100000 | 011111 | schematic |
+| Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
+
+Before calibration, at the end of SETTLE with the code at midscale, VREF reads
+0.656 to 0.706 V over the same runs, because the loop has not yet settled from
+the preset. The uncalibrated input offset sigma of the amplifier is 0.66 mV
+(20 mismatch seeds of its block testbench, tt), and one trim step is about
+0.56 mV at the input, 2.8 mV at VREF. The specification rows of the model and of
+the OpenROAD flow of the logic have no figure yet.
+
+![Power-up and calibration at tt, 10 us ramp (schematic, signoff run)](doc/ramp_tt.png)
+
+The DTMOST unit (pfet_01v8, W/L 128/2 um in 8 fingers, 16 nA/um) was chosen
+from a characterization of five geometries at 16 temperatures
+(`scripts/dt_char.py`, schematic units with the junctions of the layout).
+
+![DTMOST unit characterization (schematic)](doc/dt_unit.png)
 
 ## 4. Building and testing
 
@@ -74,7 +111,23 @@ The schematics of the amplifier and core leaves are typed out by
 DTMOST unit and resistor ratios come from `scripts/dt_char.py`, which runs
 `benches/blocks/dt_char.sp` and writes `doc/dt_unit.png`.
 
-CPU_TABLE
+The CPU time of one run of each testbench at tt, measured with one ngspice
+thread on this machine, is given below. The whole-circuit runs use
+`trtol=1` and a 10 ns maximum step because the kit flops of the logic
+otherwise change state between clock edges.
+
+| Testbench | CPU time |
+|---|---|
+| ramp, 10 us ramp | 2.3 min |
+| ramp, 100 us ramp | 5.3 min |
+| startup, 10 us ramp | 1.1 min |
+| startup, 100 us ramp | 2.0 min |
+| tc (calibration transient and DC sweep) | 2.7 min |
+| loop | 2 s |
+| psrr | 2 s |
+
+A whole `signoff run` (about 50 whole-circuit transients and the planted
+fault) took 21 minutes of wall time with eight cores.
 
 ## 5. Documents
 
