@@ -286,3 +286,33 @@ same corner without offset.
 
 Every run ended within one trim step of the matched value, so the search
 decides correctly at the slow and fast corners with an offset present.
+
+6. Testbenches
+==============
+
+6.1 A measure named vref hid the node
+-------------------------------------
+
+In the ramp testbench, ``meas tran vref`` creates a vector named vref, after
+which ``v(vref)`` returned that one-point vector, so every later measure on the
+output failed with "out of interval". The output is now copied to a vector
+before the measure. The tests under tests/ run the testbench's own control
+section on stand-in circuits with known answers, which is how this was found.
+
+6.2 A calibration that never ends
+---------------------------------
+
+The first ramp testbench took the done edge from ``meas ... when``, which
+fails when done never rises and voids the run. The edges of cal and done are
+now taken from the samples, so a calibration that never ends reads as a
+ready time of about 1 s, which fails row cal_time plainly.
+
+6.3 Kit model check at ss, -20 C
+--------------------------------
+
+A plain ngspice run at ss, -20 C stops on "Pclm is not positive" for the
+pfet_01v8 W/L 1/16 um cascode-bias diodes of the amplifier. The sign-off
+command runs ngspice with model checks off, and the forced-offset script does
+the same so that both see the same circuit. The diode only sets a bias
+voltage, so its output conductance does not enter the signal path, but the
+kit model is outside its checked range there.
