@@ -11,11 +11,11 @@ import re
 import subprocess
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-COMBINED = os.path.join(PDK, "sky130A", "libs.tech", "combined")
-STD_CELLS = os.path.join(PDK, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+from deck_text import ROOT, STD_CELLS, bench_body
+
+COMBINED = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
 RUN_DIR = os.path.join(ROOT, "build", "work", "offset")
+NETLISTS = os.path.join(ROOT, "build", "xschem")
 
 # name: process, supply, temperature, resistor and capacitor corner
 CORNERS = {
@@ -53,38 +53,30 @@ def header(corner):
     lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1"]
     lines += [f".include {os.path.join(COMBINED, name)}" for name in files]
-    return lines + [f".temp {temp}", f".param vdd={vdd}"], vdd
+    return lines + [f".temp {temp}", f".param vdd={vdd}"]
 
 
-NETLISTS = os.path.join(ROOT, "build", "xschem")
-
-
-def deck(bench, corner, vos_mv, tramp):
-    with open(os.path.join(ROOT, "benches", f"{bench}.sp")) as handle:
-        body = handle.read().split("\n")[1:]
-    body = [line for line in body
-            if not re.match(r"(?i)\s*\.(include|end\b)", line)
-            and not re.match(r"(?i)\s*\.param\s+(vdd|tramp)\s*=", line)]
+def deck(bench, corner, vos_mv, tramp, netlists):
     body = [re.sub(r"\bdasrefcal$", "dasrefcal_offset", line) if line.startswith("xdut") else line
-            for line in body]
-    lines, _ = header(corner)
+            for line in bench_body(bench)]
+    lines = header(corner)
     lines += [f".include {STD_CELLS}"]
-    lines += [f".include {path}" for path in sorted(glob.glob(os.path.join(NETLISTS, "*.spice")))]
+    lines += [f".include {path}" for path in sorted(glob.glob(os.path.join(netlists, "*.spice")))]
     lines += [f".include {os.path.join(ROOT, 'spice', name)}" for name in ("dtmost_core.spice", "error_amp.spice")]
     lines += [f".include {os.path.join(ROOT, 'build', 'logic', 'cal_sar.spice')}"]
     lines += [f".param vos={vos_mv * 1e-3:g}", f".param tramp={tramp}", TOP]
     return "\n".join([f"* {bench} at {corner}, forced offset {vos_mv:+g} mV"] + lines + body + [".end", ""])
 
 
-def run(bench, corner, vos_mv, tramp):
+def run(bench, corner, vos_mv, tramp, netlists, run_dir):
     name = f"{bench}_{corner}_{vos_mv:+g}mV_{tramp}".replace("+", "p").replace("-", "m")
-    folder = os.path.join(RUN_DIR, name)
+    folder = os.path.join(run_dir, name)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     path = os.path.join(folder, "deck.sp")
     with open(path, "w") as handle:
-        handle.write(deck(bench, corner, vos_mv, tramp))
+        handle.write(deck(bench, corner, vos_mv, tramp, netlists))
     result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, "run.log"), "w") as handle:
@@ -109,10 +101,8 @@ def main():
     parser.add_argument("--netlists", default=NETLISTS, help="folder of the leaf netlists")
     parser.add_argument("--tag", default="", help="suffix of the run folders")
     args = parser.parse_args()
-    globals()["NETLISTS"] = os.path.abspath(args.netlists)
-    globals()["RUN_DIR"] = RUN_DIR + args.tag
 
-    cases = [(args.bench, corner, float(vos), args.tramp)
+    cases = [(args.bench, corner, float(vos), args.tramp, os.path.abspath(args.netlists), RUN_DIR + args.tag)
              for corner in args.corners.split(",") for vos in args.offsets.split(",")]
     failed = False
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:

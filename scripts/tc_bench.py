@@ -10,12 +10,9 @@ import sys
 
 import numpy as np
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-RAMP_DECK = os.path.join(ROOT, "benches", "ramp.sp")
+from deck_text import ROOT, STD_CELLS, bench_body
+
 TOP = os.path.join(ROOT, "spice", "dasrefcal.spice")
-STD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                         "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
-                         "sky130_fd_sc_hd.spice")
 
 T_CAL = 27.0
 T_MIN = -20.0
@@ -82,12 +79,8 @@ def common_lines(header, netlist):
 
 def calibration_deck(header, netlist):
     """The ramp testbench at 27 C, printing the code and the settled nodes."""
-    with open(RAMP_DECK) as handle:
-        ramp = handle.read()
-    circuit = ramp.split(".control")[0].split("\n")
-    circuit = [line for line in circuit[1:]
-               if not re.match(r"(?i)\s*\.(include|end\b)", line)
-               and not re.match(r"(?i)\s*\.param\s+(vdd|tramp)\s*=", line)]
+    ramp = bench_body("ramp")
+    circuit = ramp[:ramp.index(".control")]
     control = [".control", "tran 10n $&tstop 0 10n",
                "let tend = tstop - 0.5u", "let vh = vsupply/2"]
     for bit in range(6):
