@@ -64,7 +64,8 @@ eased by any fix.
      - medium
      - core_ok from the start-up, SETTLE counted from the synchronised flag,
        start-up held off while cal is high.
-     - Rows startup and cal_time at every corner with both ramps
+     - Rows startup and cal_time at every corner with both ramps, and the
+       logic testbench case with core_ok late
    * - R7
      - Current sourced into VG keeps the mirror off.
      - low
@@ -75,7 +76,8 @@ eased by any fix.
      - low
      - None in this release. The clock must run until done, and done stays low
        so that the chip can see it.
-     - Open: logic testbench case with rst_n asserted in a step
+     - Logic testbench (bench logic, Icarus): rst_n asserted while rz and
+       while strobe is high drops cal and restores the preset
    * - R9
      - The DTMOST current depends on the drawn source junction.
      - high

@@ -37,19 +37,7 @@ calibration logic `rtl/cal_sar.sv` is synthesised to sky130_fd_sc_hd cells,
 and every whole-circuit testbench simulates that netlist at transistor level,
 so the logic's current is part of the supply current.
 
-## 2. Ports
-
-The top cell has the following ports.
-
-| Port | Direction | Description |
-|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V, one supply for analog and logic |
-| vref | output | 0.65 V, for a 2 pF load and no DC load |
-| clk | input | 1 MHz, must run until done is asserted |
-| rst_n | input | from the power-on reset; low restarts calibration with the preset code |
-| done | output | asserted when the code is found and the loop has settled again |
-
-## 3. Results
+## 2. Results
 
 All figures below come from the schematic: the xschem leaves with junction
 areas and estimated wire loads, the SPICE levels above them and the synthesised
@@ -78,8 +66,9 @@ capacitors, 1.98 V, 85 C). The ramp figures hold for supply ramps of 10 and
 Before calibration, at the end of SETTLE with the code at midscale, VREF reads
 0.656 to 0.706 V over the same runs, because the loop has not yet settled from
 the preset. The uncalibrated input offset sigma of the amplifier is 0.66 mV
-(20 mismatch seeds of its block testbench, tt), and one trim step is about
-0.56 mV at the input, 2.8 mV at VREF. The specification rows of the model and of
+(20 mismatch seeds of benches/blocks/amp_mc.sp, tt, schematic). One trim
+step is 0.56 mV at the input at 27 C (benches/blocks/amp_trim.sp, tt,
+schematic), about 2.8 mV at VREF with the loop's offset gain of about 5. The specification rows of the model and of
 the OpenROAD flow of the logic have no figure yet.
 
 ![Power-up and calibration at tt, 10 us ramp (schematic, signoff run)](doc/ramp_tt.png)
@@ -89,6 +78,18 @@ from a characterization of five geometries at 16 temperatures
 (`scripts/dt_char.py`, schematic units with the junctions of the layout).
 
 ![DTMOST unit characterization (schematic)](doc/dt_unit.png)
+
+## 3. Ports
+
+The top cell has the following ports.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, one supply for analog and logic |
+| vref | output | 0.65 V, for a 2 pF load and no DC load |
+| clk | input | 1 MHz, must run until done is asserted |
+| rst_n | input | from the power-on reset; low restarts calibration with the preset code |
+| done | output | asserted when the code is found and the loop has settled again |
 
 ## 4. Building and testing
 
