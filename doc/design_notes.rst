@@ -31,8 +31,8 @@ positive". The size is avoided.
 -------------------------------------
 
 The long-channel pfet_01v8 threshold is about 1 V, so one cascode-bias diode
-left the folding sources 0.26 V. Two stacked diodes give 0.37 V at tt and
-0.30 V at ss, -20 C, 1.62 V.
+left the folding sources 0.26 V. Two stacked diodes give about 0.32 V at
+every corner (sizes as in 6.3).
 
 1.4 Trim unit drifted with temperature and process
 --------------------------------------------------
@@ -310,9 +310,13 @@ ready time of about 1 s, which fails row cal_time plainly.
 6.3 Kit model check at ss, -20 C
 --------------------------------
 
-A plain ngspice run at ss, -20 C stops on "Pclm is not positive" for the
-pfet_01v8 W/L 1/16 um cascode-bias diodes of the amplifier. The sign-off
-command runs ngspice with model checks off, and the forced-offset script does
-the same so that both see the same circuit. The diode only sets a bias
-voltage, so its output conductance does not enter the signal path, but the
-kit model is outside its checked range there.
+A plain ngspice run at ss, -20 C stopped on "Pclm is not positive" for the
+pfet_01v8 W/L 1/16 um cascode-bias diodes of the amplifier, and the 1/8 um
+source MPNC sat in the same model bin (pfet_01v8 L 8 to 20 um, W 1 to 3 um),
+whose Pclm turns negative at that corner. The sign-off command runs ngspice
+with model checks off, so the figures there rested on a model outside its
+fitted range. The diodes are now 0.42/8 um and MPNC 0.5/4 um, both with W
+under 1 um and out of that bin. A plain ngspice run of the psrr testbench at
+ss, -20 C, 1.62 V now completes (VREF 0.6473 V, 58.2 dB at 1 kHz). The stacked
+diodes at L/W 38 leave the folding sources 0.32 V at tt, 0.327 V at ss, -20 C,
+1.62 V and 0.317 V at ff, 85 C, 1.98 V.

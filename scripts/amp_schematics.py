@@ -72,8 +72,8 @@ def fc_stage(p):
         ("MNP", n, *p["nhalf"], "pb", "ib", "vss", "vss", "1 uA into the PMOS diode"),
         ("MNPC", n, *p["nquarter"], "pc", "ib", "vss", "vss", "0.25 uA for the PMOS cascode bias"),
         ("MPB", pm, *p["pdiode"], "pb", "pb", "vdd", "vdd", "PMOS diode, finger width near the folding sources"),
-        ("MPNC", pm, *p["pquarter"], "nc", "pb", "vdd", "vdd", "0.25 uA for the NMOS cascode bias"),
-        ("MPPC1", pm, *p["pcdiode"], "pcm", "pc", "vdd", "vdd", "stacked with MPPC2, L/W 32 sets VSD of the folding sources"),
+        ("MPNC", pm, *p["pquarter"], "nc", "pb", "vdd", "vdd", "about 0.25 uA for the NMOS cascode bias, W under 1 um for the same bin"),
+        ("MPPC1", pm, *p["pcdiode"], "pcm", "pc", "vdd", "vdd", "stacked with MPPC2, L/W 38 sets VSD of the folding sources; W under 1 um keeps it out of the model bin that fails at ss, -20 C"),
         ("MPPC2", pm, *p["pcdiode"], "pc", "pc", "pcm", "vdd", "lower half of the cascode bias diode"),
         ("MNNC", n, *p["ncdiode"], "nc", "nc", "vss", "vss", "low W/L sets VDS of the mirror"),
         # folding sources and cascodes
@@ -127,7 +127,7 @@ def trim_dac(p):
 SIZES = dict(
     pair_model="nfet_01v8", pair_w=100, pair_l=3, pair_nf=10, dummy_w=10,
     nunit=(20, 2, 2), nhalf=(20, 2, 2), nquarter=(5, 2, 1),
-    pdiode=(4.5, 8, 1), pquarter=(1, 8, 1), pcdiode=(1, 16, 1), ncdiode=(1, 16, 1),
+    pdiode=(4.5, 8, 1), pquarter=(0.5, 4, 1), pcdiode=(0.42, 8, 1), ncdiode=(1, 16, 1),
     pfold=(10, 8, 2), pcasc=(8, 1, 2), ncasc=(8, 1, 2), nmir=(4, 8, 1),
     dacdiode=(78, 5, 8), dacunit=(2, 20, 1), switch=(1, 0.5, 1),
     invn=(0.42, 0.15, 1), invp=(0.84, 0.15, 1),

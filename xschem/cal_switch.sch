@@ -41,43 +41,43 @@ C {lab_pin.sym} -180 430 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} -180 400 0 0 {name=l16 lab=vss}
 T {minimum size} -160 440 0 0 0.2 0.2 {}
 T {input select} 200 -360 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MSB_N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MSB_N L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l17 lab=b}
 C {lab_pin.sym} 180 0 0 0 {name=l18 lab=cal_b}
 C {lab_pin.sym} 220 30 0 0 {name=l19 lab=inp}
 C {lab_pin.sym} 220 0 0 0 {name=l20 lab=vss}
-T {minimum size, inp carries no DC current} 240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MSB_P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {low-VT and 4 um: at ss, -20 C, 1.62 V it still conducts at 0.75 V, so its pole with the pair's gates stays far above the crossing} 240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=MSB_P L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -170 0 0 {name=l21 lab=b}
 C {lab_pin.sym} 180 -200 0 0 {name=l22 lab=cal}
 C {lab_pin.sym} 220 -230 0 0 {name=l23 lab=inp}
 C {lab_pin.sym} 220 -200 0 0 {name=l24 lab=vdd}
-T {minimum size, cancels MSB_N injection} 240 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MSA_N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {low-VT, L 0.35 matches the NMOS charge, conducts where MSB_N is weakest} 240 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MSA_N L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l25 lab=a}
 C {lab_pin.sym} 580 0 0 0 {name=l26 lab=cal}
 C {lab_pin.sym} 620 30 0 0 {name=l27 lab=inp}
 C {lab_pin.sym} 620 0 0 0 {name=l28 lab=vss}
 T {as MSB_N} 640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MSA_P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=MSA_P L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -170 0 0 {name=l29 lab=a}
 C {lab_pin.sym} 580 -200 0 0 {name=l30 lab=cal_b}
 C {lab_pin.sym} 620 -230 0 0 {name=l31 lab=inp}
 C {lab_pin.sym} 620 -200 0 0 {name=l32 lab=vdd}
 T {as MSB_P} 640 -250 0 0 0.2 0.2 {}
 T {output switch and zeroing switch} 1000 -360 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MSG_N L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=MSG_N L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l33 lab=vg}
 C {lab_pin.sym} 980 0 0 0 {name=l34 lab=cal_b}
 C {lab_pin.sym} 1020 30 0 0 {name=l35 lab=out}
 C {lab_pin.sym} 1020 0 0 0 {name=l36 lab=vss}
-T {wide, its resistance sits in series with CH in the loop, injects only while rz is high} 1040 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MSG_P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {low-VT and 4 um, its resistance sits in series with CH in the loop at every corner} 1040 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=MSG_P L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -170 0 0 {name=l37 lab=vg}
 C {lab_pin.sym} 980 -200 0 0 {name=l38 lab=cal}
 C {lab_pin.sym} 1020 -230 0 0 {name=l39 lab=out}
 C {lab_pin.sym} 1020 -200 0 0 {name=l40 lab=vdd}
-T {as MSG_N, conducts near 1.2 V at ff} 1040 -250 0 0 0.2 0.2 {}
+T {as MSB_P, conducts near 1.2 V at ff} 1040 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MSZ_N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l41 lab=vth}
 C {lab_pin.sym} 1380 0 0 0 {name=l42 lab=rz}
