@@ -46,8 +46,8 @@ def in_pair(p):
     sh = Sheet(["inp", "inn", "fp", "fn", "tail", "vss"])
     w, l, nf = p["pair_w"], p["pair_l"], p["pair_nf"]
     devs = [
-        ("MA1", "inp", "fp", "quad, A side, 600 um2 per side for 0.2 mV sigma"),
-        ("MB1", "inn", "fn", "quad, B side, W/L 33 keeps weak inversion"),
+        ("MA1", "inp", "fp", "quad, A side, 1000 um2 per side, 0.12 mV sigma"),
+        ("MB1", "inn", "fn", "quad, B side, W/L 20 keeps weak inversion"),
         ("MB2", "inn", "fn", "quad, B side, diagonal to MB1"),
         ("MA2", "inp", "fp", "quad, A side, diagonal to MA1"),
     ]
@@ -125,7 +125,7 @@ def trim_dac(p):
 
 
 SIZES = dict(
-    pair_model="nfet_01v8", pair_w=100, pair_l=3, pair_nf=10, dummy_w=10,
+    pair_model="nfet_01v8", pair_w=100, pair_l=5, pair_nf=10, dummy_w=10,
     nunit=(20, 2, 2), nhalf=(20, 2, 2), nquarter=(5, 2, 1),
     pdiode=(4.5, 8, 1), pquarter=(0.5, 4, 1), pcdiode=(0.42, 8, 1), ncdiode=(1, 16, 1),
     pfold=(10, 8, 2), pcasc=(8, 1, 2), ncasc=(8, 1, 2), nmir=(4, 8, 1),
