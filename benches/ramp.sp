@@ -39,7 +39,7 @@ xcload vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=31 mf=1 m=1
 
 .control
 set num_threads=1
-save v(vref) v(done) v(xdut.cal) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) i(vsup) v(vdd)
+save v(vref) v(done) v(xdut.cal) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) i(vsup) v(vdd) v(xdut.xanalog.a) v(xdut.xanalog.b)
 tran 10n $&tstop 0 10n
 
 * Copy the output first, because the measure named vref shadows v(vref).
@@ -71,6 +71,20 @@ if tlast > tdone
 end
 let ready_us = (tready - tramp)*1e6
 print ready_us
+
+* largest error of VREF from the done edge on; a run without done reads 100%
+let after_done = time ge tdone
+let done_err_pct = 100*vecmax(after_done*abs(vout - vref))/vref
+if tdone > tend
+  let done_err_pct = 100
+end
+print done_err_pct
+
+* input offset left after the trim, as the closed loop holds it
+let branch_diff = v(xdut.xanalog.b) - v(xdut.xanalog.a)
+meas tran offset_res avg branch_diff from=$&tend to=$&tstop
+let offset_res_mv = offset_res*1000
+print offset_res_mv
 
 * supply current over 10 us after done, logic included
 let tidd = tdone

@@ -4,7 +4,7 @@
 
 // Edge n is the n-th rising clock edge after rst_n rises, and n.5 the
 // falling edge after it. Edges 1 and 2 release the reset synchroniser (the
-// SYNC phase), so with core_ok high done rises on edge 26.
+// SYNC phase), so with core_ok high done rises on edge 36.
 //
 //   edge    cal  rz  strobe  code         phase
 //   1-5     0    0   0       111000       SYNC, SETTLE
@@ -15,7 +15,7 @@
 //   10      1    1   0       q,1,0000     bit 5 kept or cleared, step 4
 //   ...                                   two cycles for every step
 //   20      0    0   0       found        bit 0 decided, RECLOSE
-//   26      0    0   0       found        DONE, done = 1
+//   36      0    0   0       found        DONE, done = 1
 //
 // rz and strobe rise and fall on opposite clock edges. Each is the AND of a
 // flop and the inverse of its copy taken on the other clock edge, and only
@@ -36,8 +36,11 @@ module cal_sar (
 
   localparam logic [5:0] PRESET   = 6'b111000;
   localparam logic [5:0] MIDSCALE = 6'b100000;
-  localparam logic [2:0] SETTLE_CYCLES  = 3'd6;
-  localparam logic [2:0] RECLOSE_CYCLES = 3'd6;
+  localparam logic [3:0] SETTLE_CYCLES  = 4'd6;
+
+  // The closed loop needs up to about 10 us to settle within 0.5% after the
+  // final code, with mismatch at the slow and cold corner.
+  localparam logic [4:0] RECLOSE_CYCLES = 5'd16;
 
   typedef enum logic [1:0] {SETTLE, STEP, RECLOSE, DONE} state_t;
 
@@ -64,7 +67,7 @@ module cal_sar (
   // Sequencer and code register
   // --------------------------------------------------------------------------
   state_t     state;
-  logic [2:0] count;
+  logic [3:0] count;
   logic       trial;
 
   always_ff @(posedge clk or negedge reset_n)
@@ -84,13 +87,13 @@ module cal_sar (
             code  <= PRESET;
           end else if (count == SETTLE_CYCLES - 1) begin
             state <= STEP;
-            count <= 3'd5;
+            count <= 4'd5;
             trial <= 1'b1;
             cal   <= 1'b1;
             code  <= MIDSCALE;
           end else begin
             count <= count + 1'b1;
-            if (count >= 3'd2) code <= MIDSCALE;
+            if (count >= 4'd2) code <= MIDSCALE;
           end
 
         STEP:
@@ -98,7 +101,7 @@ module cal_sar (
             trial <= 1'b0;
           end else begin
             code[count] <= q;
-            if (count == 3'd0) begin
+            if (count == 4'd0) begin
               state <= RECLOSE;
               cal   <= 1'b0;
             end else begin
@@ -109,7 +112,7 @@ module cal_sar (
           end
 
         RECLOSE:
-          if (count == RECLOSE_CYCLES - 1) begin
+          if ({1'b0, count} == RECLOSE_CYCLES - 5'd1) begin
             state <= DONE;
             done  <= 1'b1;
           end else begin

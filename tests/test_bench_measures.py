@@ -23,8 +23,8 @@ def with_stand_in(bench, stand_in):
     return text
 
 
-def ramp_stand_in(done_at=45, late_step=False, load_ua=20):
-    """VREF, cal, done and code as sources; a fixed load on the supply."""
+def ramp_stand_in(done_at=45, late_step=False, load_ua=20, offset_mv=0.3, branches=True):
+    """VREF, cal, done, code and the branch nodes as sources; a fixed load on the supply."""
     vref = "0 0 15u 0.7 40u 0.7 41u 0.652"
     if late_step:
         vref = "0 0 15u 0.7 40u 0.7 41u 0.66 48u 0.66 48.1u 0.652"
@@ -37,6 +37,11 @@ def ramp_stand_in(done_at=45, late_step=False, load_ua=20):
         "vt0 t0 vss 1.8", "vt1 t1 vss 0", "vt2 t2 vss 0",
         "vt3 t3 vss 0", "vt4 t4 vss 0", "vt5 t5 vss 1.8",
         f"iload vdd vss {load_ua}u",
+        "xanalog vss branches" if branches else "",
+        ".ends",
+        ".subckt branches vss",
+        "va a vss 0.65",
+        f"vb b vss {0.65 + offset_mv * 1e-3}",
         ".ends"])
 
 
@@ -80,6 +85,32 @@ def test_ramp_ready_follows_a_late_step(tmp_path):
 def test_ramp_without_done_is_never_ready(tmp_path):
     log = run_deck(with_stand_in("ramp.sp", ramp_stand_in(done_at=None)), str(tmp_path))
     assert value(log, "ready_us") > 1e5
+    assert value(log, "done_err_pct") == 100
+
+
+def test_ramp_error_after_done(ramp_log):
+    assert value(ramp_log, "done_err_pct") == pytest.approx(0.0, abs=1e-3)
+
+
+def test_ramp_error_at_an_early_done(tmp_path):
+    log = run_deck(with_stand_in("ramp.sp", ramp_stand_in(done_at=40.5)), str(tmp_path))
+    assert value(log, "done_err_pct") == pytest.approx(100 * 0.024 / 0.652, abs=0.05)
+
+
+def test_ramp_error_at_a_late_step(tmp_path):
+    log = run_deck(with_stand_in("ramp.sp", ramp_stand_in(late_step=True)), str(tmp_path))
+    assert value(log, "done_err_pct") == pytest.approx(100 * 0.008 / 0.652, abs=0.02)
+
+
+@pytest.mark.parametrize("offset_mv", [0.3, -0.45])
+def test_ramp_residual_offset_keeps_its_sign(tmp_path, offset_mv):
+    log = run_deck(with_stand_in("ramp.sp", ramp_stand_in(offset_mv=offset_mv)), str(tmp_path))
+    assert value(log, "offset_res_mv") == pytest.approx(offset_mv, abs=1e-3)
+
+
+def test_ramp_without_branch_nodes_gives_no_offset(tmp_path):
+    log = run_deck(with_stand_in("ramp.sp", ramp_stand_in(branches=False)), str(tmp_path))
+    assert value(log, "offset_res_mv") is None
 
 
 def test_startup_time(tmp_path):

@@ -113,7 +113,7 @@ module cal_sar_tb;
       fail($sformatf("code not midscale after edge %0d", edge_count));
     if (expect_cal && rz !== (edge_count % 2 == 0)) fail($sformatf("rz = %b after edge %0d", rz, edge_count));
     if (!expect_cal && rz) fail($sformatf("rz high after edge %0d", edge_count));
-    if (done !== (edge_count >= 26)) fail($sformatf("done = %b after edge %0d", done, edge_count));
+    if (done !== (edge_count >= 36)) fail($sformatf("done = %b after edge %0d", done, edge_count));
   endtask
 
   task automatic check_code(input real offset, input integer edges, input integer expected_edges);
@@ -145,16 +145,16 @@ module cal_sar_tb;
     foreach (offsets[i]) begin
       strobes = 0;
       calibrate(offsets[i], 0, 0, edges);
-      check_code(offsets[i], edges, 26);
+      check_code(offsets[i], edges, 36);
     end
 
     // core_ok late, and core_ok dropping during SETTLE
     strobes = 0;
     calibrate(3.2, 10, 0, edges);
-    check_code(3.2, edges, 36);
+    check_code(3.2, edges, 46);
     strobes = 0;
     calibrate(-3.2, 0, 4, edges);
-    check_code(-3.2, edges, 31);
+    check_code(-3.2, edges, 41);
 
     // rst_n asserted while rz is high, then while strobe is high
     for (int delay = 200; delay <= 1700; delay += 1500) begin
@@ -173,7 +173,7 @@ module cal_sar_tb;
       if (cal || rz || strobe || done || code !== PRESET) fail("reset inside a step");
       strobes = 0;
       calibrate(9.0, 0, 0, edges);
-      check_code(9.0, edges, 26);
+      check_code(9.0, edges, 36);
     end
 
     $display("failures = %0d", failures);
