@@ -4,15 +4,20 @@
 
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON     ?= python3
 BUILD      := build
 
 LEAVES     := dt_pair r_ratio core_mirror in_pair fc_stage trim_dac startup sa_latch cal_switch
 LEAF_SPICE := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists logic logic-test run test pytest signoff clean
+DRAWN      := dt_pair r_ratio in_pair
+DRAWN_GDS  := $(DRAWN:%=$(BUILD)/layout/%.gds)
+DRAWN_PNG  := $(DRAWN:%=doc/layout_%.png)
 
-all: netlists logic
+.PHONY: all netlists layout plots logic logic-test run test pytest signoff clean
+
+all: netlists layout logic
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -25,6 +30,25 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
 	@test -s $@
+
+# ----------------------------------------------------------------------------
+# Drawn leaves from Magic
+# ----------------------------------------------------------------------------
+
+layout: $(DRAWN_GDS)
+
+# One Magic run draws every leaf. Old GDS is removed first because Magic
+# stays at its prompt after a script error and then exits cleanly.
+$(DRAWN_GDS) &: layout/core.tcl
+	@mkdir -p $(BUILD)/layout
+	rm -f $(DRAWN_GDS)
+	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >$(BUILD)/layout/magic.log 2>&1
+	@for gds in $(DRAWN_GDS); do test -s $$gds || { cat $(BUILD)/layout/magic.log; exit 1; }; done
+
+plots: $(DRAWN_PNG)
+
+doc/layout_%.png: $(BUILD)/layout/%.gds scripts/layout_png.py
+	$(PYTHON) scripts/layout_png.py $< $@
 
 # ----------------------------------------------------------------------------
 # One whole-circuit run at typical

@@ -320,3 +320,87 @@ under 1 um and out of that bin. A plain ngspice run of the psrr testbench at
 ss, -20 C, 1.62 V now completes (VREF 0.6473 V, 58.2 dB at 1 kHz). The stacked
 diodes at L/W 38 leave the folding sources 0.32 V at tt, 0.327 V at ss, -20 C,
 1.62 V and 0.317 V at ff, 85 C, 1.98 V.
+
+7. Drawn leaves
+===============
+
+The three matched leaves of the core are drawn by one Magic script,
+layout/core.tcl (``make layout``), and pictured in doc/layout_dt_pair.png,
+doc/layout_r_ratio.png and doc/layout_in_pair.png. Every figure in this
+section comes from the extracted layout of the run named with it.
+
+7.1 DTMOST pair
+---------------
+
+DT1 and the eight DT2 units, each W/L 128/2 um in 8 fingers, are placed in a
+5 by 5 array. DT1 sits in the centre, the DT2 units on the ring around it and
+16 dummies on the outer ring, so both devices share one centroid. Each unit is
+drawn by the kit generator in its own n-well with a guard ring. The eight
+replica twins on node C are placed four on each side of the array, mirrored
+about its centre. Sources and drains reach metal2 tracks along each row,
+which end on metal3 straps at both sides of the array.
+
+7.2 Resistor ratio
+------------------
+
+R1 (4 units), R2A and R2B (40 units each) and R3 (18 units) are res_high_po
+units of W/L 2/54.43 um in one row, with two dummies at each end. Each
+resistor's units are spread evenly over one half of the row and mirrored into
+the other half, so all four share the centroid at the middle of the row.
+Magic extracts a res_high_po length 0.16 um longer than the drawn body, so the
+body is drawn 54.27 um long.
+
+The ratio of R2A to R2B carries 0.1% of the VREF sigma budget at one sigma.
+The extracted array gives 0.0375% sigma at every corner
+(``signoff run signoff/r_ratio.toml``, row r2_match, 30 samples), which is
+0.120% for the mean plus three sigma.
+
+7.3 Input pair
+--------------
+
+The cross-coupled quad is cut into eight halves of five fingers (W 10 um,
+L 5 um each) in two rows, ABBA over BAAB, so both sides share one centroid.
+Halves of one side meet at a shared drain or tail strip, so each row is one
+diffusion. One-finger dummies tied to vss end each row. The gate buses run on
+metal2 in the channel between the rows, and the drain and tail straps reach
+metal3 lines at both ends of the array.
+
+7.4 Results
+-----------
+
+The table gives the figures of the three sign-off runs on the extracted
+layout. Each row is judged at tt, ss_cold and ff_hot over 30 mismatch
+samples, and the worst corner is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - area_um2
+     - wiring_fF
+     - Row
+     - Worst figure
+     - Limit
+   * - ``signoff run signoff/dt_pair.toml``
+     - 15921
+     - 290.9
+     - dvsg_sigma
+     - 0.215 mV sigma (ss_cold)
+     - 0.25 mV
+   * - ``signoff run signoff/r_ratio.toml``
+     - 24025
+     - 440.3
+     - r2_match
+     - 0.120% (ss_cold)
+     - -0.3% to 0.3%
+   * - ``signoff run signoff/in_pair.toml``
+     - 3471
+     - 300.9
+     - pair_offset
+     - 0.369 mV (ss_cold)
+     - -0.6 to 0.6 mV
+
+The r2_match and pair_offset figures are the mean plus three sigma. The
+planted fault tests/faults/dt_pair_open_sources.patch leaves out the C track
+of the upper DT2 row, which opens the sources of three DT2 units, and LVS
+reports it in the dt_pair run.
