@@ -13,10 +13,11 @@
 .csparam tstop={tstop}
 .csparam vsupply={vdd}
 
-* The kit flops flip without a clock edge when ngspice steps across a quiet
-* stretch at the default trtol of 7, or at a maximum step of 100 ns, and the
-* state machine then lands in a wrong state. The truncation error and the
-* step are therefore held tight. KLU cuts the run time by a quarter.
+* A step that spans a clock edge lets a flop take data that the same edge
+* launched, and the state machine then lands in a wrong state. The two
+* sources below put breakpoints 0 to 4 ns after every clock edge, so the step
+* is short there, and trtol=1 keeps the latch decisions exact. KLU cuts the
+* run time by a quarter.
 .options trtol=1 klu
 
 * supply ramp through the source impedance of the chip supply
@@ -32,6 +33,12 @@ vrst  rst_src 0 pwl(0 0 {trst} 0 {trst+10n} {vdd})
 rrst  rst_src rst_in 1k
 xbrst rst_in vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
 
+* breakpoints after every clock edge, not connected to the circuit
+vedge1 edge1  0 pulse(0 1m 0.5u 0.25n 0.25n 0.5n 0.5u)
+redge1 edge1  0 1k
+vedge2 edge2  0 pulse(0 1m 0.5015u 0.5n 1n 1n 0.5u)
+redge2 edge2  0 1k
+
 xdut vdd vss vref clk rst_n done dasrefcal
 
 * reference buffer inputs and wiring
@@ -40,7 +47,7 @@ xcload vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=31 mf=1 m=1
 .control
 set num_threads=1
 save v(vref) v(done) v(xdut.cal) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) i(vsup) v(vdd) v(xdut.xanalog.a) v(xdut.xanalog.b)
-tran 10n $&tstop 0 10n
+tran 10n $&tstop 0 100n
 
 * Copy the output first, because the measure named vref shadows v(vref).
 let vout = v(vref)

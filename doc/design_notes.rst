@@ -125,10 +125,66 @@ replica current.
 
 With ngspice's default trtol of 7, and still with trtol = 2, the synthesised
 state machine at transistor level left SETTLE at the wrong edge or never
-raised cal, while the same netlist passes at gate level in Icarus. It runs
-correctly with trtol = 1, so the whole-circuit testbenches set
-``.options trtol=1 klu``. KLU takes about a quarter off the run time (44 s
-against 59 s of CPU for 14 us of the logic alone at tt).
+raised cal, while the same netlist passes at gate level in Icarus. At
+trtol = 1 with a 50 ns maximum step, done rose one clock early and fell
+again, so a flop had taken the data that the same edge launched. A time step
+that spans a clock edge and the clock-to-output delay behind it makes such a
+race. The whole-circuit testbenches now place breakpoints 0 to 4 ns after
+every clock edge with two pulse sources that drive nothing, keep trtol = 1,
+and allow a 100 ns step. KLU takes about a quarter off the run time.
+
+The following table gives one ramp run of 10 us at tt, schematic, with the
+leaves of that time, under each setting. Each is the deck that
+``signoff sim signoff/dasrefcal.toml ramp --corner tt --at tramp=10u`` wrote,
+repeated by hand with the options changed, on one ngspice thread with eight
+runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU time (s)
+     - Code
+     - VREF (mV)
+     - Flops
+   * - trtol 1, step 10 ns
+     - 258
+     - 31
+     - 645.98
+     - correct
+   * - trtol 1, step 50 ns
+     - 205
+     - 31
+     - 645.98
+     - done rose one edge early
+   * - gear, trtol 7, no step limit
+     - 158
+     - 32
+     - 648.75
+     - cal never rose
+   * - trtol 1, step 10 ns, bypass
+     - 223
+     - 31
+     - 645.60
+     - correct, VREF moved
+   * - breakpoints, trtol 1, step 100 ns
+     - 192
+     - 31
+     - 645.98
+     - correct
+   * - breakpoints at the edge only, trtol 7, step 50 ns
+     - 111
+     - 29
+     - 639.60
+     - latch decided wrongly
+   * - breakpoints, trtol 7, step 200 ns
+     - 134
+     - 31
+     - 645.98
+     - correct
+
+A loose trtol is fast but changed two latch decisions when the breakpoints
+stopped 0.5 ns after the edge, so trtol stays at 1.
 
 3.2 Yosys saw every output as undriven
 --------------------------------------
@@ -157,6 +213,32 @@ NOR latch removed it.
 At minimum size the out to vg switch had 38 kohm, which adds a zero-free series
 resistance to the hold capacitor inside the loop. It was widened to W = 2 um
 (8.9 kohm).
+
+3.6 Input-select switch near threshold at ss_cold
+-------------------------------------------------
+
+The transmission gate between B and IN+ was 0.42/0.15 um. At ss, -20 C,
+1.62 V the signal sits near 0.75 V, where both its devices are close to
+threshold, and its resistance with the input-pair gate made a pole that
+threshold mismatch moved between about 15 and 150 kHz. Ten mismatch samples of
+the loop testbench at ss_cold gave -21 to 105 degrees of phase margin, and the
+psrr testbench fell to 38.9 dB. The in-loop switches (input select and output
+hold) are now nfet_01v8_lvt W/L 4/0.15 um against pfet_01v8_lvt 4/0.35 um.
+Ten samples now give 104.8 to 105.9 degrees and 53.8 to 60.7 dB at ss_cold
+(``signoff sim signoff/dasrefcal.toml loop psrr --corner tt,ss_cold,ff_hot
+--samples 10``, drawn leaves extracted, the rest schematic).
+
+3.7 done before the loop had settled
+------------------------------------
+
+With six cycles of RECLOSE, done rose in a mismatch sample at ss_cold while
+VREF was 0.55% from its final value and still rising, and it peaked 0.9% off
+1.5 us later. RECLOSE now lasts 16 cycles, so done rises on edge 36, and the
+ramp testbench prints the largest error of VREF from the done edge on
+(done_err_pct). The matched runs give 0.08% at tt, 0.04% at ss_cold and 0.09%
+at ff_hot, with the ready time at 37.5 us (``signoff sim
+signoff/dasrefcal.toml ramp --corner tt,ss_cold,ff_hot --samples 0 --at
+tramp=10u``, drawn leaves extracted).
 
 4. Whole circuit
 ================
@@ -365,7 +447,25 @@ diffusion. One-finger dummies tied to vss end each row. The gate buses run on
 metal2 in the channel between the rows, and the drain and tail straps reach
 metal3 lines at both ends of the array.
 
-7.4 Results
+7.4 Input pair offset at L = 3 um
+--------------------------------
+
+The first drawn quad, W/L 100/3 um per device, gave 0.205 mV sigma of offset
+and missed the row pair_offset at 0.62 mV for the mean plus three sigma
+(``signoff run signoff/in_pair.toml``, extracted). At L = 4 um the sigma fell only to 0.192 mV, and at L = 5 um to 0.116 mV, so the
+kit's mismatch does not scale with the gate area alone across its length bins.
+The pair is now 100/5 um, which keeps weak inversion (W/L 20). The Magic
+script had the dummy length fixed at 3 um in the ring size, so the longer pair
+first gave diffusion spacing errors at the row ends.
+
+7.5 Via pads on metal2
+----------------------
+
+The first dt_pair drawing put via1 cuts under metal2 tracks that ended at
+the cut, which left 72 metal2 enclosure errors in Magic and 18 in KLayout.
+Every via1 now carries its own 0.44 um metal2 pad.
+
+7.6 Results
 -----------
 
 The table gives the figures of the three sign-off runs on the extracted

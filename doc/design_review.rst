@@ -138,25 +138,84 @@ covers it.
    * - C1
      - Corner runs have matched devices, so a wrong search decision at
        ss_cold (10 steps, about 21 mV at VREF) passes every row.
-     - Ramp runs at every corner with a built-in offset of each sign, VREF
-       held within about one trim step of the matched value.
-     - Forced-offset ramp runs at tt, ss_cold and ff_hot outside CI (design
-       notes, section 5); the row in the sign-off configuration is open
+     - Ramp runs with mismatch at every corner, the residual offset printed
+       by the ramp testbench.
+     - Rows offset_residual and done_settled (8 mismatch samples at tt,
+       ss_cold and ff_hot), sigma; forced-offset ramp runs in the design
+       notes, section 5
    * - C2
      - The reset code was defined both as the preset and as midscale.
      - rst_n always loads the preset 111000, and the startup testbench
        reports a run that settles outside 0.45 to 0.9 V as never up.
-     - Icarus testbench (reset in a step returns the preset), startup
-       testbench, forced-offset start-up runs outside CI (design notes,
-       section 5)
+     - Icarus testbench (reset in a step returns the preset), rows startup
+       and startup_mismatch (5 mismatch samples at every corner, both ramps)
    * - C3
      - core_ok taken from B - A disappears when the loop regulates.
      - core_ok from the channel current of a replica DTMOST on node A,
        compared with a fraction of a copy of the branch current.
-     - Rows startup and cal_time at every corner
+     - Rows startup, startup_mismatch and cal_time at every corner
    * - C4
      - A trimmed threshold mismatch of the input pair drifts by 0.35 times
        its value over the range, up to 51 ppm/C at three sigma.
-     - Input pair sized for a non-scaling offset near 0.2 mV sigma; tc runs
-       with trimmed mismatch of each sign.
-     - Open: listed in the open items
+     - Input pair at W/L 100/5 um per device, 0.12 mV sigma extracted.
+     - Row pair_offset of the drawn input pair; tc over mismatch, see V3
+
+3. Review of the landed design
+==============================
+
+The landed netlists and testbenches were read, a clean clone was run with an
+empty HOME, and the testbenches were run with mismatch at the three corners
+and at two crossings. The table gives each finding, its fix and the row or
+run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The minimum-size input-select switch sits near threshold at ss,
+       -20 C, 1.62 V, and its pole with the input-pair gate moved between 15
+       and 150 kHz with mismatch: phase margin -21 to 105 degrees and supply
+       rejection down to 38.9 dB over 10 samples at ss_cold.
+     - high
+     - In-loop switches of low-VT devices, 4 um wide (design notes 3.6).
+     - Rows pm_mismatch and psrr_mismatch, 10 samples at every corner
+   * - V2
+     - done rose with VREF 0.55% from its final value and still moving, in a
+       mismatch sample at ss_cold with a 10 us ramp.
+     - medium
+     - RECLOSE of 16 clock cycles, so done rises on edge 36; the ramp
+       testbench prints the largest error of VREF from the done edge on.
+     - Row done_settled, 0.5% or less in 8 samples at every corner
+   * - V3
+     - The temperature coefficient spread from 17 to 76 ppm/C over 8 samples
+       at tt, and reached 93 ppm/C at ss, 1.98 V, low resistors.
+     - medium
+     - Budget of the mismatch terms in the design notes.
+     - Open items, row tc_mismatch
+   * - V4
+     - Calibration and start-up at the slow and fast corners were run only
+       with a forced offset, outside the sign-off configuration.
+     - medium
+     - The ramp testbench prints the residual offset; startup runs with
+       mismatch at every corner.
+     - Rows offset_residual and startup_mismatch
+   * - V5
+     - The pfet_01v8 1/16 um cascode-bias diodes stop a plain ngspice run at
+       ss, -20 C ("Pclm is not positive").
+     - low
+     - Diodes of 0.42/8 um and MPNC of 0.5/4 um, outside the failing model
+       bin (design notes 6.3).
+     - Plain ngspice run of the psrr testbench at ss, -20 C
+   * - V6
+     - A clean CI run took 217 CPU minutes, at least 27 minutes on 8 cores,
+       before any row above.
+     - medium
+     - Breakpoints after each clock edge in place of the 10 ns step cap
+       (design notes 3.1); rows at the same point share runs.
+     - CI time recorded in the README

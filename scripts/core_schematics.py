@@ -140,8 +140,6 @@ for i in range(CH_UNITS):
     s.device("cap_mim_m3_1", f"CH{i + 1}", {"c0": "vz", "c1": "vdd"}, "W=35 L=35 MF=1",
              f"CH = {CH_UNITS} x 2.5 pF, holds VG in calibration" if i == 0 else "part of CH")
 s.wirecap("CW_vg", "vg", "vss", "50f", "wire load estimate, VG to amplifier, switch and start-up")
-s.wirecap("CW_a", "a", "vss", "20f", "wire load estimate")
-s.wirecap("CW_b", "b", "vss", "20f", "wire load estimate")
 s.write("core_mirror")
 
 # Start-up -----------------------------------------------------------------------

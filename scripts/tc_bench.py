@@ -81,7 +81,7 @@ def calibration_deck(header, netlist):
     """The ramp testbench at 27 C, printing the code and the settled nodes."""
     ramp = bench_body("ramp")
     circuit = ramp[:ramp.index(".control")]
-    control = [".control", "tran 10n $&tstop 0 10n",
+    control = [".control", "tran 10n $&tstop 0 100n",
                "let tend = tstop - 0.5u", "let vh = vsupply/2"]
     for bit in range(6):
         control.append(f"meas tran c{bit} find v(xdut.t{bit}) at=$&tend")

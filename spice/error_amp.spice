@@ -7,8 +7,4 @@
 xpair  inp inn fp fn tail vss                     in_pair
 xstage vdd vss ib_amp tail fp fn out              fc_stage
 xdac   vdd vss ib_dac t0 t1 t2 t3 t4 t5 fp fn     trim_dac
-
-* wire load estimates, folding nodes
-cw_fp fp vss 20f
-cw_fn fn vss 20f
 .ends error_amp
