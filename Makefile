@@ -15,7 +15,7 @@ DRAWN      := dt_pair r_ratio in_pair
 DRAWN_GDS  := $(DRAWN:%=$(BUILD)/layout/%.gds)
 DRAWN_PNG  := $(DRAWN:%=doc/layout_%.png)
 
-.PHONY: all netlists layout plots logic logic-test run test pytest signoff clean
+.PHONY: all netlists layout plots logic logic-test run crossings test pytest signoff clean
 
 all: netlists layout logic
 
@@ -57,6 +57,18 @@ doc/layout_%.png: $(BUILD)/layout/%.gds scripts/layout_png.py
 run: all
 	signoff sim signoff/dasrefcal.toml ramp --corner tt --samples 0 --at tramp=10u
 	$(PYTHON) scripts/plot_ramp.py
+
+# ----------------------------------------------------------------------------
+# Shortest benches at the supply-temperature crossings, outside CI
+# ----------------------------------------------------------------------------
+
+CROSSINGS     := ss_cold_hv,ff_hot_lv
+CROSS_BENCHES := loop psrr startup ptat ratio offset switch
+CROSS_OUT     ?= $(BUILD)/crossings
+CORES         ?= 1
+
+crossings: all
+	signoff sim sweeps/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CORES) --out $(CROSS_OUT)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

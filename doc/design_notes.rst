@@ -504,3 +504,217 @@ The r2_match and pair_offset figures are the mean plus three sigma. The
 planted fault tests/faults/dt_pair_open_sources.patch leaves out the C track
 of the upper DT2 row, which opens the sources of three DT2 units, and LVS
 reports it in the dt_pair run.
+
+8. Crossings
+============
+
+The locked corners pair the slow process with the cold end and the low supply,
+and the fast process with the hot end and the high supply. The shortest
+testbench of each block was also run once, outside CI, at the two crossings
+that the ranges allow. ss_cold_hv is ss at -20 C and 1.98 V with low resistors
+and capacitors, and ff_hot_lv is ff at 85 C and 1.62 V with high resistors and
+capacitors. No run includes mismatch.
+
+8.1 Sign-off testbenches
+------------------------
+
+The whole-circuit, leaf and switch testbenches run from sweeps/crossings.toml
+(``make crossings``, which runs ``signoff sim sweeps/crossings.toml loop psrr
+startup ptat ratio offset switch --corner ss_cold_hv,ff_hot_lv --samples 0``).
+Its rows repeat the locked limits of phase margin, supply rejection and
+start-up, and the start-up run uses a 10 us ramp. The switch testbench takes
+its supply from the corner parameter vsupply. Every figure in the following
+table comes from the schematic with the drawn leaves extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - ss_cold_hv
+     - ff_hot_lv
+     - Limit
+   * - loop
+     - pm_deg (deg)
+     - 100.7
+     - 99.2
+     - 45 or more
+   * - loop
+     - ugf_khz (kHz)
+     - 82.4
+     - 31.7
+     -
+   * - loop
+     - dc_gain_db (dB)
+     - 72.4
+     - 66.3
+     -
+   * - psrr
+     - psrr_db, 1 kHz (dB)
+     - 58.9
+     - 63.6
+     - 40 or more
+   * - psrr
+     - psrr_100k_db (dB)
+     - 46.6
+     - 45.9
+     -
+   * - psrr
+     - vref_op (V)
+     - 0.6583
+     - 0.6431
+     -
+   * - startup
+     - up_us (us)
+     - 0.1
+     - 15.5
+     - 20 or less
+   * - startup
+     - vref_up, preset code (V)
+     - 0.7255
+     - 0.7351
+     -
+   * - ptat
+     - dvsg_mv (mV)
+     - 70.64
+     - 89.66
+     -
+   * - ptat
+     - vsg_a (V)
+     - 0.7523
+     - 0.5995
+     -
+   * - ratio
+     - r2_mismatch_pct (%)
+     - 0.000
+     - 0.000
+     -
+   * - offset
+     - offset_mv (mV)
+     - 0.000
+     - 0.000
+     -
+   * - switch
+     - vth_err_mv (mV)
+     - 1.81
+     - -5.13
+     -
+   * - switch
+     - ron_a_kohm, ron_b_kohm (kohm)
+     - 0.313, 0.318
+     - 0.554, 0.569
+     -
+   * - switch
+     - ron_vg_kohm (kohm)
+     - 0.631
+     - 1.877
+     -
+   * - switch
+     - ron_rz_kohm (kohm)
+     - 18.4
+     - 11.3
+     -
+   * - switch
+     - inject_mv (mV)
+     - -0.91
+     - 3.06
+     -
+
+The drawn arrays are symmetric, so R2A against R2B and the pair offset read
+zero without mismatch. Their mismatch is judged in 7.6.
+
+8.2 Block testbenches
+---------------------
+
+The testbenches under benches/blocks load the kit library at a fixed corner
+and set their own temperature and supply, so signoff cannot move them to
+another corner. Each was copied outside the project with the library line
+replaced by the model lines that signoff writes for the crossing and with the
+temperature and supply lines set to it, and run with ``ngspice -b`` under
+signoff's start-up file. The amplifier testbenches use the extracted input
+pair. core_op.sp reads a device inside the DTMOST pair, so it runs on the
+schematic leaves with its own behavioural amplifier. The latch compares out with
+vth, so its inputs sit at the threshold replica level of the switch testbench
+at the same crossing (1.05 V and 0.93 V).
+amp_mc.sp runs without mismatch here, so its offset is the systematic one.
+amp_dc.sp is not short (9 to 11 minutes on one thread) and was added for the output swing of
+1.6. The following table gives the figures, with the netlist of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Figure
+     - ss_cold_hv
+     - ff_hot_lv
+   * - amp_mc.sp (schematic, extracted in_pair)
+     - offset_mv, code 100000 (mV)
+     - -0.018
+     - -0.016
+   * - amp_mc.sp (schematic, extracted in_pair)
+     - low_mv, high_mv, codes 000000 and 111111 (mV)
+     - -15.73, +15.33
+     - -21.67, +21.12
+   * - amp_dc.sp (schematic, extracted in_pair)
+     - idd_ua (uA)
+     - 6.14
+     - 6.05
+   * - amp_dc.sp (schematic, extracted in_pair)
+     - out_low to out_high at 70 dB, vcm 0.6 and 0.85 V (V)
+     - 0.287 to 1.568
+     - 0.342 to 1.117
+   * - amp_dc.sp (schematic, extracted in_pair)
+     - vos_090 (mV)
+     - -0.018
+     - -0.016
+   * - core_op.sp (schematic)
+     - v(vref), v(vg) (V)
+     - 0.6586, 0.987
+     - 0.6434, 1.011
+   * - core_op.sp (schematic)
+     - idt, DT1 current (uA)
+     - 2.26
+     - 1.78
+   * - core_op.sp (schematic)
+     - supply current with bias loads (uA)
+     - 19.2
+     - 13.1
+   * - latch_decide.sp (schematic)
+     - decisions (of 6)
+     - 6
+     - 6
+   * - latch_decide.sp (schematic)
+     - decide_ns (ns)
+     - 5.4
+     - 7.4
+   * - latch_decide.sp (schematic)
+     - kickback_mv (mV)
+     - 107
+     - 104
+   * - latch_decide.sp (schematic)
+     - idle_na (nA)
+     - 0.73
+     - 59.6
+
+core_ok is high at both crossings. dt_char.sp sweeps its own temperatures and
+characterizes the unit rather than a block, and the start-up block is covered
+by the startup testbench of 8.1, so neither was run.
+
+8.3 Findings
+------------
+
+No block stops working at either crossing, and every locked limit holds. The
+figures with the least margin are these:
+
+- Start-up at ff_hot_lv takes 15.5 us against the limit of 20 us, and at
+  most 7.6 us at ff_hot. VREF overshoots to 1.03 V at the end of the ramp and then
+  creeps down to its preset level (0.755 V at 20 us, 0.735 V at 50 us).
+- The trim range at ss_cold_hv is -15.73 to +15.33 mV at the input, short of
+  the 16 mV each way that the specification gives the trim DAC. The same
+  testbench at ss_cold, copied in the same way, gives -15.28 to +14.89 mV, so
+  the shortfall is not that of the crossing.
+- At ff_hot_lv the amplifier keeps 70 dB of gain only up to 1.117 V, and VG
+  reads 0.94 V (mirror copy of the switch testbench) to 1.01 V (core_op.sp),
+  below the 1.05 V of 1.6.
+- At ff_hot_lv the loop crosses at 31.7 kHz with 66 dB of gain at DC, against
+  50 to 53 kHz at the locked corners, and keeps 99 degrees of margin.
