@@ -39,37 +39,49 @@ so the logic's current is part of the supply current.
 
 ## 2. Results
 
-All figures below come from the schematic: the xschem leaves with junction
-areas and estimated wire loads, the SPICE levels above them and the synthesised
-logic as kit cells, in ngspice. They were made by one `signoff run
-signoff/dasrefcal.toml` of this release, which ended in SIGNOFF OPEN (open
-items in `signoff/pending`). No layout is drawn yet, so no figure comes from an
-extracted layout. The corners are tt (1.8 V, 27 C), ss_cold (ss, high
-resistors and capacitors, 1.62 V, -20 C) and ff_hot (ff, low resistors and
-capacitors, 1.98 V, 85 C). The ramp figures hold for supply ramps of 10 and
-100 us.
+The figures below come from `signoff run signoff/dasrefcal.toml` of this
+release, which ended in SIGNOFF OPEN (open items in `signoff/pending`), and
+from `signoff sim` runs of the same configuration for the mismatch samples at
+ss_cold and ff_hot. In every whole-circuit run the three drawn core leaves
+(dt_pair, r_ratio and in_pair) are their netlists extracted from the Magic
+layout with wiring capacitance, and the other leaves are xschem schematics
+with junction areas and estimated wire loads, together with the SPICE levels
+above them and the synthesised logic as kit cells, in ngspice. The source
+column calls this the extracted core. The corners are tt (1.8 V, 27 C),
+ss_cold (ss, high resistors and capacitors, 1.62 V, -20 C) and ff_hot (ff,
+low resistors and capacitors, 1.98 V, 85 C). The ramp figures hold for supply
+ramps of 10 and 100 us, and a range over samples is given where a row has
+mismatch samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| VREF after calibration (V) | 0.585 to 0.715, typical 0.60 to 0.70 | 0.6461 | 0.6474 to 0.6475 | 0.6495 | schematic |
-| VREF sigma after calibration, 30 seeds (mV) | 3 or less | 1.45 | | | schematic |
-| Calibration done, VREF within 0.5% (us after ramp end) | 50 or less | 30.3 to 30.9 | 27.5 to 28.7 | 30.1 to 30.6 | schematic |
-| Supply current after calibration (uA) | 40 or less | 23.1 | 20.5 | 27.0 | schematic |
-| Start-up within 1% (us after ramp end) | 20 or less | 0 to 7.2 | 4.3 to 7.1 | 0 to 7.6 | schematic |
-| Phase margin, loop broken at VG (deg) | 45 or more | 102.5 | 81.7 | 97.9 | schematic |
-| Loop crossing frequency (kHz) | | 53 | 53 | 50 | schematic |
-| Supply rejection at 1 kHz (dB) | 40 or more | 62.7 | 64.9 | 67.9 | schematic |
-| Temperature coefficient, box, -20 to 85 C (ppm/C) | 80 or less, stretch 40 | 37.3 | 57.9 | 23.3 | schematic |
-| Code found (no mismatch) | | 011111 | 100000 | 011111 | schematic |
+| VREF after calibration (V) | 0.585 to 0.715, typical 0.60 to 0.70 | 0.6459 | 0.6449 to 0.6450 | 0.6492 | extracted core |
+| VREF sigma after calibration, 30 samples (mV) | 3 or less | 1.65 | | | extracted core |
+| Calibration done, VREF within 0.5% (us after ramp end) | 50 or less | 37.5 | 37.5 | 37.5 | extracted core |
+| Error of VREF from the done edge on, 5 samples (%) | 0.5 or less | 0.07 to 0.09 | 0.03 to 0.06 | 0.09 to 0.10 | extracted core |
+| Input offset left after calibration, 5 samples (mV) | -0.7 to 0.7 | -0.61 to -0.15 | -0.56 to -0.16 | -0.67 to -0.12 | extracted core |
+| Supply current after calibration (uA) | 40 or less | 23.1 | 20.6 | 27.0 | extracted core |
+| Start-up within 1% (us after ramp end) | 20 or less | 0 to 2.0 | 0 to 12.9 | 0 to 8.1 | extracted core |
+| Start-up within 1%, 10 us ramp, 4 samples (us) | 20 or less | 0 to 2.3 | 12.8 to 13.0 | 8.1 to 9.0 | extracted core |
+| Phase margin, loop broken at VG (deg) | 45 or more | 100.3 | 105.0 | 96.0 | extracted core |
+| Phase margin, 10 samples (deg) | 45 or more | 100.0 to 101.1 | 104.5 to 106.1 | 95.8 to 96.4 | extracted core |
+| Loop crossing frequency (kHz) | | 51.6 | 52.9 | 49.2 | extracted core |
+| Supply rejection at 1 kHz (dB) | 40 or more | 59.5 | 58.2 | 61.7 | extracted core |
+| Supply rejection at 1 kHz, 10 samples (dB) | 40 or more | 54.3 to 75.4 | 52.9 to 60.6 | 56.7 to 74.6 | extracted core |
+| Temperature coefficient, box, -20 to 85 C (ppm/C) | 80 or less, stretch 40 | 38.5 | 58.7 | 24.5 | extracted core |
+| Code found (no mismatch) | | 011111 | 011111 | 011111 | extracted core |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
 
 Before calibration, at the end of SETTLE with the code at midscale, VREF reads
-0.656 to 0.706 V over the same runs, because the loop has not yet settled from
-the preset. The uncalibrated input offset sigma of the amplifier is 0.66 mV
+0.655 to 0.693 V over the matched ramp runs, because the loop has not yet
+settled from the preset. Over the 30 samples at tt the search found codes 28
+to 35. The uncalibrated input offset sigma of the amplifier is 0.66 mV
 (20 mismatch seeds of benches/blocks/amp_mc.sp, tt, schematic). One trim
 step is 0.56 mV at the input at 27 C (benches/blocks/amp_trim.sp, tt,
-schematic), about 2.8 mV at VREF with the loop's offset gain of about 5. The specification rows of the model and of
-the OpenROAD flow of the logic have no figure yet.
+schematic), about 2.8 mV at VREF with the loop's offset gain of about 5. The
+search leaves the offset within one step below zero, so the residual offset
+reads -0.1 to -0.7 mV. The specification rows of the model and of the
+OpenROAD flow of the logic have no figure yet.
 
 ![Power-up and calibration at tt, 10 us ramp (schematic, signoff run)](doc/ramp_tt.png)
 
