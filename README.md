@@ -124,23 +124,29 @@ The schematics of the amplifier and core leaves are typed out by
 DTMOST unit and resistor ratios come from `scripts/dt_char.py`, which runs
 `benches/blocks/dt_char.sp` and writes `doc/dt_unit.png`.
 
-The CPU time of one run of each testbench at tt, measured with one ngspice
-thread on this machine, is given below. The whole-circuit runs use
-`trtol=1` and a 10 ns maximum step because the kit flops of the logic
-otherwise change state between clock edges.
+The time of one run of each testbench, with one ngspice thread and the drawn
+core extracted, is given below. It is the median wall time of the runs inside
+one `signoff run signoff/dasrefcal.toml` with six runs sharing the eight cores,
+which is close to their CPU time. A run alone on the machine takes about half
+as long. The whole-circuit runs keep `trtol=1` and place breakpoints after
+every clock edge, which the kit flops of the logic need (design notes 3.1).
 
-| Testbench | CPU time |
+| Testbench | Time of one run |
 |---|---|
-| ramp, 10 us ramp | 2.3 min |
-| ramp, 100 us ramp | 5.3 min |
-| startup, 10 us ramp | 1.1 min |
-| startup, 100 us ramp | 2.0 min |
-| tc (calibration transient and DC sweep) | 2.7 min |
-| loop | 2 s |
-| psrr | 2 s |
+| ramp, 10 us ramp | 4.6 min |
+| ramp, 100 us ramp | 9.1 min |
+| startup, 10 us ramp | 2.7 min |
+| startup, 100 us ramp | 4.8 min |
+| tc (calibration transient and DC sweep) | 5.5 min |
+| loop | 4 s |
+| psrr | 4 s |
 
-A whole `signoff run` (about 50 whole-circuit transients and the planted
-fault) took 21 minutes of wall time with eight cores.
+A whole `.ci/run` on a clean clone with an empty HOME (`time .ci/run`) took
+39.5 minutes of wall time and 239 minutes of CPU time (236.5 user, 2.2
+system) on the eight cores, while another job held two of them. It runs 46
+ramp, 18 startup and 3 tc transients and 66 loop and psrr runs, besides the
+leaf configurations. The 30 samples of row sigma are about 140 CPU minutes of
+that. CI aims at 30 minutes, so the time is listed in `signoff/pending`.
 
 ## 5. Documents
 
