@@ -265,6 +265,20 @@ is about 1 uA, slewed VG back and rang for several periods. A weaker pull-down
 alone did not help (27 us). With the compensation of 4.1 the same case settles
 in 7.1 us with the 10 us ramp and 4.3 us with the 100 us ramp.
 
+4.3 Start-up at ss_cold slower after the core was drawn
+-------------------------------------------------------
+
+The start-up at ss_cold with a 10 us ramp took 7.1 us before this release and
+takes 12.9 us now, and 12.8 to 13.0 us over four mismatch samples (startup
+testbench, drawn leaves extracted, ``signoff run signoff/dasrefcal.toml``
+and ``signoff sim signoff/dasrefcal.toml startup --corner ss_cold,ff_hot
+--samples 4 --at tramp=10u``). The changes between the two runs are the
+low-VT in-loop switches, the input pair at L = 5 um, which puts about 70%
+more gate area on A and B, and the wiring capacitance of the extracted
+leaves. The runs were not repeated with one change at a time, so the share
+of each is not known. The limit is 20 us, and the crossing ff_hot_lv takes
+15.5 us (section 8).
+
 5. Runs with a forced amplifier offset
 ======================================
 
