@@ -69,6 +69,7 @@ mismatch samples.
 | Supply rejection at 1 kHz (dB) | 40 or more | 59.5 | 58.2 | 61.7 | extracted core |
 | Supply rejection at 1 kHz, 10 samples (dB) | 40 or more | 54.3 to 75.4 | 52.9 to 60.6 | 56.7 to 74.6 | extracted core |
 | Temperature coefficient, box, -20 to 85 C (ppm/C) | 80 or less, stretch 40 | 38.5 | 58.7 | 24.5 | extracted core |
+| Temperature coefficient, 8 samples (ppm/C) | 80 or less | 24.4 to 58.6 | | | extracted core |
 | Code found (no mismatch) | | 011111 | 011111 | 011111 | extracted core |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
 
