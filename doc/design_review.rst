@@ -196,7 +196,8 @@ run that now covers it.
      - The temperature coefficient spread from 17 to 76 ppm/C over 8 samples
        at tt, and reached 93 ppm/C at ss, 1.98 V, low resistors.
      - medium
-     - Input pair at L = 5 um, 0.12 mV sigma of offset (design notes 7.4).
+     - Input pair at L = 5 um, 0.12 mV sigma of offset (design notes 7.4),
+       with which 8 samples at tt read 24.4 to 58.6 ppm/C.
      - Row tc_mismatch, 80 ppm/C or less in 8 samples at tt
    * - V4
      - Calibration and start-up at the slow and fast corners were run only
