@@ -143,9 +143,9 @@ every clock edge, which the kit flops of the logic need (design notes 3.1).
 | psrr | 4 s |
 
 A whole `.ci/run` on a clean clone with an empty HOME (`time .ci/run`) took
-39.5 minutes of wall time and 239 minutes of CPU time (236.5 user, 2.2
+45.3 minutes of wall time and 298 minutes of CPU time (295.9 user, 2.4
 system) on the eight cores, while another job held two of them. It runs 46
-ramp, 18 startup and 3 tc transients and 66 loop and psrr runs, besides the
+ramp, 18 startup and 11 tc transients and 66 loop and psrr runs, besides the
 leaf configurations. The 30 samples of row sigma are about 140 CPU minutes of
 that. CI aims at 30 minutes, so the time is listed in `signoff/pending`.
 
