@@ -279,6 +279,18 @@ leaves. The runs were not repeated with one change at a time, so the share
 of each is not known. The limit is 20 us, and the crossing ff_hot_lv takes
 15.5 us (section 8).
 
+4.4 Temperature coefficient over mismatch
+-----------------------------------------
+
+Eight mismatch samples of the tc testbench at tt gave 17 to 76 ppm/C on the
+schematic with the input pair at L = 3 um (matched 37.3). With the pair at
+L = 5 um and the core drawn, the same eight samples give 24.4 to 58.6 ppm/C
+(``signoff sim signoff/dasrefcal.toml tc --corner tt --samples 8``, drawn
+leaves extracted), and row tc_mismatch holds them at 80 ppm/C. A trim found
+at 27 C cancels an offset whose threshold part does not follow n VT, so the
+smaller pair offset is the expected cause, but the runs changed more than the
+pair and the share of each mismatch term has not been budgeted.
+
 5. Runs with a forced amplifier offset
 ======================================
 
