@@ -106,8 +106,8 @@ The top cell has the following ports.
 
 ## 4. Building and testing
 
-The following tools are required: ngspice, xschem, Yosys (with read_slang),
-Icarus Verilog, Python 3 with numpy, matplotlib and pytest, the SKY130 PDK
+The following tools are required: ngspice, xschem, Magic, Netgen, KLayout,
+Yosys (with read_slang), Icarus Verilog, Python 3 with numpy, matplotlib and pytest, the SKY130 PDK
 under `PDK_ROOT`, and `signoff`, the sign-off command of the design
 environment. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is listed in
@@ -115,7 +115,9 @@ off. `SIGNOFF OPEN` means that everything that failed is listed in
 
 | Command | Action |
 |---|---|
-| `make` | netlists the xschem leaves and synthesises the calibration logic |
+| `make` | netlists the xschem leaves, draws the core leaves in Magic and synthesises the calibration logic |
+| `make plots` | writes the layout pictures `doc/layout_*.png` |
+| `make crossings` | runs the shortest testbenches at the two crossings (`sweeps/crossings.toml`), outside CI |
 | `make run` | runs the ramp testbench once at typical and plots VREF, cal and done to `build/run/ramp_tt.png` |
 | `make test` | Python tests, the Icarus testbench of the logic, then `signoff run` on every configuration in `signoff/` |
 | `.ci/run` | installs what is missing, prints `signoff/pending`, and calls `make test` |
