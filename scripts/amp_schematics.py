@@ -77,14 +77,14 @@ def fc_stage(p):
         ("MPPC2", pm, *p["pcdiode"], "pc", "pc", "pcm", "vdd", "lower half of the cascode bias diode"),
         ("MNNC", n, *p["ncdiode"], "nc", "nc", "vss", "vss", "low W/L sets VDS of the mirror"),
         # folding sources and cascodes
-        ("MPF1", pm, *p["pfold"], "fp", "pb", "vdd", "vdd", "2.2 uA; 80 um2 for matching, VSD about 0.35 V"),
+        ("MPF1", pm, *p["pfold"], "fp", "pb", "vdd", "vdd", "2.2 uA; 157 um2 for matching, VSD about 0.35 V; more gate on pb slows start-up"),
         ("MPF2", pm, *p["pfold"], "fn", "pb", "vdd", "vdd", "2.25 uA; matches XPF1"),
         ("MPC1", pm, *p["pcasc"], "mir", "pc", "fp", "vdd", "PMOS cascode, wide for low VSG"),
         ("MPC2", pm, *p["pcasc"], "out", "pc", "fn", "vdd", "PMOS cascode"),
         # wide-swing NMOS mirror
         ("MNC1", n, *p["ncasc"], "mir", "nc", "xa", "vss", "NMOS cascode"),
         ("MNC2", n, *p["ncasc"], "out", "nc", "xb", "vss", "NMOS cascode"),
-        ("MNM1", n, *p["nmir"], "xa", "mir", "vss", "vss", "mirror, 32 um2 for matching, moderate area on mir"),
+        ("MNM1", n, *p["nmir"], "xa", "mir", "vss", "vss", "mirror, 128 um2 for matching"),
         ("MNM2", n, *p["nmir"], "xb", "mir", "vss", "vss", "mirror output"),
     ]
     for i, (name, model, w, l, nf, d, g, s, b, note) in enumerate(devs):
@@ -104,10 +104,11 @@ def trim_dac(p):
         sh.fet(x, y, *a, note=note)
         i += 1
 
-    put("MNB", n, *p["dacdiode"], "ib", "ib", "vss", "vss", note="diode, W/L 15.6 against 0.1 per unit: 0.56 mV steps at tt, 16 mV range at ss")
-    # midscale unit, always to fp
-    put("MU0", n, *p["dacunit"], "s6", "ib", "vss", "vss", note="midscale unit; code 100000 gives zero")
-    put("MS0", n, *p["switch"], "fp", "vdd", "s6", "vss", note="always on, matches the switch drop")
+    put("MNB", n, *p["dacdiode"], "ib", "ib", "vss", "vss", note="diode, W/L 14 against 0.1 per unit: 0.64 mV steps at tt, 27 C, 16 mV range at ss, -20 C")
+
+    # No midscale unit. The search keeps the last code that the latch reads
+    # high, which leaves up to one step of residue, so code 100000 sits half a
+    # step off zero to centre that residue.
     unit = 1
     for bit in range(6):
         t, tb, s = f"t{bit}", f"tb{bit}", f"s{bit}"
@@ -127,9 +128,9 @@ def trim_dac(p):
 SIZES = dict(
     pair_model="nfet_01v8", pair_w=100, pair_l=5, pair_nf=10, dummy_w=10,
     nunit=(20, 2, 2), nhalf=(20, 2, 2), nquarter=(5, 2, 1),
-    pdiode=(4.5, 8, 1), pquarter=(0.5, 4, 1), pcdiode=(0.42, 8, 1), ncdiode=(1, 16, 1),
-    pfold=(10, 8, 2), pcasc=(8, 1, 2), ncasc=(8, 1, 2), nmir=(4, 8, 1),
-    dacdiode=(78, 5, 8), dacunit=(2, 20, 1), switch=(1, 0.5, 1),
+    pdiode=(6.3, 11.2, 1), pquarter=(0.5, 4, 1), pcdiode=(0.42, 8, 1), ncdiode=(1, 16, 1),
+    pfold=(14, 11.2, 2), pcasc=(8, 1, 2), ncasc=(8, 1, 2), nmir=(8, 16, 2),
+    dacdiode=(70, 5, 8), dacunit=(2, 20, 1), switch=(1, 0.5, 1),
     invn=(0.42, 0.15, 1), invp=(0.84, 0.15, 1),
 )
 

@@ -113,21 +113,27 @@ s.write("r_ratio")
 
 # Core mirror --------------------------------------------------------------------
 RM = (2.85, 163.1)
+
+# B carries 5% more than A. The excess flows in DT2 and adds PTAT slope in a
+# finer step than one resistor unit. MP3 is scaled to bring VREF back to 0.65 V.
+B_RATIO = 1.05
+OUT_RATIO = 1.034
 RC = (0.69, 157.9)
 s = Sheet(["vdd", "vss", "vg", "a", "b", "vref", "ib_amp", "ib_dac", "ib_cal", "ib_su"])
-for name, drain, note in (("1", "a", "2880 um2 with RS for 0.1 % against MP2"),
-                          ("2", "b", "same as MP1"),
-                          ("3", "d3", "same as MP1, MP3 to MP1 within 0.15 %")):
-    chain(s, f"RS{name}_", "vdd", f"s{name}", 4, *RM, "RS = 75 kohm, 0.3 V at 4 uA", body="vss")
+for name, drain, scale, note in (("1", "a", 1 / B_RATIO, "MP2 / B_RATIO, RS1 scaled to match"),
+                                 ("2", "b", 1.0, "2880 um2 with RS for 0.1 % against MP1 and MP3"),
+                                 ("3", "d3", OUT_RATIO, "MP2 x OUT_RATIO, RS3 scaled to match")):
+    chain(s, f"RS{name}_", "vdd", f"s{name}", 4, RM[0], round(RM[1] / scale, 1),
+          f"RS = {75 / scale:.1f} kohm, 0.3 V at 3.7 to 4 uA", body="vss")
     s.device("pfet_01v8_lvt", f"MP{name}", {"D": drain, "G": "vg", "S": f"s{name}", "B": f"s{name}"},
-             mos(288, 10, 16), note)
+             mos(round(288 * scale), 10, 16), note)
 s.device("pfet_01v8_lvt", "MC3", {"D": "vref", "G": "ncas", "S": "d3", "B": "d3"}, mos(40, 1, 4),
          "cascode, small gate so the bias stack can be weak")
 s.device("nfet_01v8", "MCF", {"D": "vdd", "G": "vg", "S": "ncas", "B": "vss"}, mos(0.42, 8, 1),
          "follower, ncas about VG / 2 keeps MP3 and MC3 saturated")
 s.device("nfet_01v8", "MCD", {"D": "ncas", "G": "ncas", "S": "vss", "B": "vss"}, mos(0.42, 8, 1),
          "diode of the stack, tens of nA")
-for name, count, w, note in (("amp", 4, 36, "copy of 1 uA, W/L a quarter of MP1"),
+for name, count, w, note in (("amp", 4, 36, "copy of 1 uA, W/L a quarter of MP2"),
                              ("dac", 4, 36, "copy of 1 uA"),
                              ("cal", 4, 36, "copy of 1 uA"),
                              ("su", 8, 18, "copy of 0.5 uA")):
