@@ -44,11 +44,23 @@ An 88/5 um diode against 2/20 um units drifts 3%, but the step still fell to
 narrowed to 78 um so that the range reaches 16 mV at ss, with a step of about
 0.56 mV at tt.
 
+Once the midscale unit was removed (4.5), the range became 31.5 steps each
+way, and at ss, -20 C, 1.62 V it spanned -14.4 to +14.5 mV (hand run of
+benches/blocks/amp_trim.sp with the kit's ss models, 0.85 V common mode,
+ideal 1 uA DAC bias, schematic). The diode is now 70 um. The same run then
+gives a step of 0.513 mV and a range of -16.1 to +16.2 mV at ss, -20 C, a
+step of 0.643 mV at tt, 27 C, 1.8 V, and 0.796 mV at ff, 85 C, 1.98 V. The
+DAC bias copy of the core carries 1.03 uA at ss, -20 C, 1.62 V
+(benches/blocks/core_op_ss.sp, schematic), so the range in the circuit is not
+smaller than with the ideal bias. The larger step at the hot end costs little,
+because the search now leaves at most half a step of residue (4.5).
+
 1.5 Midscale was not zero
 -------------------------
 
 Binary steering of 63 units leaves one unit of imbalance at code 100000. A
-fixed unit into fp makes fn - fp equal to 2 code - 64 units.
+fixed unit into fp made fn - fp equal to 2 code - 64 units. The unit was later
+removed to centre the residue of the search (4.5).
 
 1.6 Output headroom at ff, 85 C, 1.62 V
 ---------------------------------------
@@ -284,12 +296,257 @@ of each is not known. The limit is 20 us, and the crossing ff_hot_lv takes
 
 Eight mismatch samples of the tc testbench at tt gave 17 to 76 ppm/C on the
 schematic with the input pair at L = 3 um (matched 37.3). With the pair at
-L = 5 um and the core drawn, the same eight samples give 24.4 to 58.6 ppm/C
+L = 5 um and the core drawn, the same eight samples gave 24.4 to 58.6 ppm/C
 (``signoff sim signoff/dasrefcal.toml tc --corner tt --samples 8``, drawn
-leaves extracted), and row tc_mismatch holds them at 80 ppm/C. A trim found
-at 27 C cancels an offset whose threshold part does not follow n VT, so the
-smaller pair offset is the expected cause, but the runs changed more than the
-pair and the share of each mismatch term has not been budgeted.
+leaves extracted), and row tc_mismatch holds them at 80 ppm/C.
+
+The trim cancels the amplifier offset at 27 C only, so a mismatch term acts on
+a trimmed part mainly through the slope of VREF over temperature. The slope is
+taken here as (VREF at 85 C - VREF at -20 C) / (mean VREF x 105 C), in ppm/C,
+and the box TC of a sample follows from the matched curve and its slope. Each
+term was shifted alone in DC runs of the analog part at tt, by +1 mV of
+threshold on every finger of the device or by +1% of resistance. The trim code
+was then found again at 27 C from the decision that the search makes, the sign
+of the amplifier output current into VTH with both inputs on A and VG held,
+and placed between the two codes around that decision. A DC sweep from -20 to
+85 C with that code held gives the slope. Sigma is the kit's threshold
+mismatch over the gate area in the netlist (3.36, 5.86 and 10.89 mV um for
+nfet_01v8, pfet_01v8 and pfet_01v8_lvt) and 2.06% um for res_high_po. The runs
+were made outside CI by a script that is not part of this release, on the
+cells that ``signoff sim signoff/dasrefcal.toml psrr --corner tt --samples 2``
+writes, so every figure of the budget comes from the schematic with dt_pair,
+r_ratio and in_pair extracted.
+
+The table gives the budget before and after the changes of 4.5. A positive
+sensitivity raises VREF at the hot end. Devices that come in pairs are given
+once, with the contribution of both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Sensitivity, before / after
+     - Sigma, before / after
+     - Contribution (ppm/C), before / after
+   * - DT1, the unit on A
+     - 20.1 / 21.0 ppm/C per mV
+     - 0.366 mV
+     - 7.3 / 7.7
+   * - DT2, mean of the eight units on C
+     - -18.4 / -20.0 ppm/C per mV
+     - 0.129 mV
+     - 2.4 / 2.6
+   * - Input pair, IN+ side against IN- side
+     - -24.1 / -25.7 ppm/C per mV
+     - 0.106 mV each side
+     - 3.6 / 3.9
+   * - Folding sources MPF1 and MPF2
+     - -6.9 and 6.7 / -7.4 and 7.6 ppm/C per mV
+     - 0.655 / 0.468 mV
+     - 6.3 / 5.0
+   * - NMOS mirror MNM1 and MNM2
+     - -8.2 and 7.9 / -7.2 and 6.9 ppm/C per mV
+     - 0.593 / 0.297 mV
+     - 6.7 / 3.0
+   * - PMOS cascodes MPC1 and MPC2
+     - 0.5 / 0.4 ppm/C per mV
+     - 2.07 mV
+     - 1.4 / 0.8
+   * - Start-up replica MRD on A
+     - 0.6 / 0.3 ppm/C per mV
+     - 2.07 mV
+     - 1.1 / 0.6
+   * - Replica twins DT2R on C
+     - -0.7 / -1.0 ppm/C per mV
+     - 0.73 mV
+     - 0.5 / 0.8
+   * - Mirror MP1, MP2, MP3
+     - -0.8, 2.2, -0.9 / -1.9, 2.7, -1.2 ppm/C per mV
+     - 0.20 mV
+     - 0.5 / 0.7
+   * - Degeneration RS1, RS2, RS3
+     - 4.7, -7.5, 3.0 / 6.6, -9.7, 3.2 ppm/C per %
+     - 0.048%
+     - 0.5 / 0.6
+   * - R1
+     - -9.4 / -10.0 ppm/C per %
+     - 0.099%
+     - 0.9 / 1.0
+   * - R2A and R2B
+     - -7.5 and 17.9 / -10.3 and 20.1 ppm/C per %
+     - 0.031%
+     - 0.6 / 0.7
+   * - R3
+     - -0.2 / 0.1 ppm/C per %
+     - 0.047%
+     - 0.0 / 0.0
+   * - Trim DAC, bias copies and cascode bias
+     - 0.3 ppm/C per mV or less
+     -
+     - 0.2 / 0.7
+   * - Sum of squares of the mismatch terms
+     -
+     -
+     - 12.8 / 10.9
+   * - Search residue, spread evenly over one trim step
+     - 10 to 13 ppm/C per step
+     -
+     - 3.3 / 3.3
+   * - Total
+     -
+     -
+     - 13.2 / 11.4
+
+The sum of the terms, taken with the thresholds and resistances that ngspice
+drew for each of the eight samples, gave the slope of every sample within
+0.8 ppm/C before the changes and within 4 ppm/C after them. Over the eight
+samples the slope spread with a sigma of 13.5 ppm/C before and 9.2 after.
+
+DT1 is the largest term. The DTMOST current includes that of the source-well
+junction, whose share grows with temperature, so a threshold shift moves VSG
+less at the hot end. The input pair costs the most per millivolt, because its
+threshold offset does not follow n VT while the trim step does. The offsets of
+the folding sources and of the NMOS mirror reach the input at about 0.8 and
+0.6 times their threshold mismatch and partly follow n VT, and before the
+changes they carried as much as DT1. The DTMOST pair and the input pair are
+drawn leaves and were left as they are.
+
+4.5 Spread and balance of the temperature coefficient
+-----------------------------------------------------
+
+Three changes were made. Every figure in this subsection comes from the
+schematic with dt_pair, r_ratio and in_pair extracted.
+
+The folding sources MPF1 and MPF2 went from W/L 10/8 um to 14/11.2 um, with
+the diode MPB at 6.3/11.2 um, and the NMOS mirror MNM1 and MNM2 from 4/8 um to
+8/16 um. W/L is kept, so the headroom is unchanged (0.32 V across the folding
+sources at tt). Folding sources of 20/16 um halved their term, but the larger
+gate on pb delayed the folding current at power-up. The start-up after a
+10 us ramp then took 10.6 us at tt against 2.0 us, and 11.1 us at ff_hot
+against 8.1 us (``signoff sim signoff/dasrefcal.toml startup --corner
+tt,ff_hot --samples 0 --at tramp=10u``), so their area was only doubled.
+
+The midscale unit of the trim DAC (1.5) was removed. The search keeps the last
+code that the latch reads high, so it leaves between zero and one step of
+residue. A matched part decided 0.02 step above code 32 at tt and at ss_cold,
+so it was trimmed to code 31 with nearly a full step left (B - A = -0.51 mV at
+tt in the ramp testbench), and one step tilts VREF by 10 to 13 ppm/C. Code 100000
+now lies half a step off zero, and the matched part keeps half a step. The
+range becomes 31.5 steps each way, -18.1 to +18.2 mV at tt, 27 C and -15.3 to
++15.4 mV at ss, -20 C (benches/blocks/amp_trim.sp run by hand at tt and ss,
+ideal 1 uA bias).
+
+B now carries 5% more current than A. The matched curve sloped -17 ppm/C from
+its best box value at tt and -23 ppm/C at ss_cold, where the box TC was
+58.7 ppm/C. The slope follows R2/R1, but R2A and R2B of 41 units cannot be
+drawn by the mirrored pattern of r_ratio, and 42 units would add about
+52 ppm/C. MP1 and RS1 are therefore scaled to 1/1.05 of MP2 and RS2. The
+excess current of B flows in DT2, whose share of it is larger when cold, and
+this adds about 21 ppm/C of slope at tt, 26 at ss_cold and 19 at ff_hot.
+VREF fell by 3.3%, and MP3 and RS3, scaled to 1.034 of MP2 and RS2, bring it
+back to 0.65 V.
+
+The table gives the figures before and after the changes. The tc testbench
+draws the mismatch of its calibration and of its sweep over two decks whose
+instances ahead of the core differ (two kit buffers in one, a tie cell in the
+other), so in a sample the part swept is not the part calibrated. The DC runs
+of 4.4 were made both ways: with one draw for both steps, and with the draws
+of the testbench, which reproduce its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+     - Run
+   * - tc, matched, tt / ss_cold / ff_hot (ppm/C)
+     - 38.5 / 58.7 / 24.5
+     - 18.4 / 35.6 / 26.8
+     - ``signoff sim signoff/dasrefcal.toml tc --corner tt,ss_cold,ff_hot --samples 0``
+   * - tc, 8 samples at tt, testbench (ppm/C)
+     - 24.4 to 58.6
+     - 17.0 to 27.1, with folding sources of 20/16 um
+     - ``signoff sim signoff/dasrefcal.toml tc --corner tt --samples 8``
+   * - tc, 8 samples at tt, DC runs with the draws of the testbench (ppm/C)
+     - 18.0 to 58.6
+     - 17.8 to 26.7 (16.6 to 26.3 with folding sources of 20/16 um)
+     - DC runs of 4.4
+   * - tc, 8 samples at tt, DC runs with one draw (ppm/C)
+     - 17.6 to 44.2
+     - 16.6 to 26.5
+     - DC runs of 4.4
+   * - tc, matched, ss_cold_hv of section 8 (ppm/C)
+     - 78.6 at code 32, 86.8 at code 31
+     - 51.5
+     - DC runs of 4.4
+   * - Phase margin, 10 samples at tt, ss_cold and ff_hot (deg)
+     - 95.8 to 106.1
+     - 95.3 to 104.3
+     - ``signoff sim signoff/dasrefcal.toml loop psrr --corner tt,ss_cold,ff_hot --samples 10``
+   * - PSRR at 1 kHz, 10 samples at tt, ss_cold and ff_hot (dB)
+     - 52.9 to 75.4
+     - 55.0 to 74.1
+     - same run
+   * - Ramp of 10 us at tt: VREF (V), code, B - A (mV), supply current (uA)
+     - 0.6459, 31, -0.51, 23.1
+     - 0.6491, 31, -0.22, 22.4
+     - ``signoff sim signoff/dasrefcal.toml ramp --corner tt --samples 0 --at tramp=10u``
+   * - Start-up after a 10 us ramp, tt / ss_cold / ff_hot (us)
+     - 2.0 / 12.9 / 8.1
+     - 0 / 12.3 / 8.8
+     - ``signoff sim signoff/dasrefcal.toml startup --corner tt,ss_cold,ff_hot --samples 0 --at tramp=10u``
+
+The largest remaining term is DT1, and after it the input pair and the folding
+sources. A larger DT1 or input pair would need the drawn leaves to change.
+
+4.6 Trim range after the midscale unit was removed
+--------------------------------------------------
+
+The figures of 4.5 were taken with the DAC diode at 78 um. Without the
+midscale unit, that diode left a range of -14.4 to +14.5 mV at ss, -20 C, so
+it was narrowed to 70 um (1.4). The runs below repeat the whole circuit with
+the 70 um diode, on the schematic with dt_pair, r_ratio and in_pair
+extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - tc, matched (ppm/C)
+     - 25.0
+     - 36.2
+     - 26.5
+   * - VREF after calibration, 10 us ramp (V)
+     - 0.6489
+     - 0.6467
+     - 0.6529
+   * - Code found
+     - 011111
+     - 011111
+     - 011111
+   * - Input offset left, B - A, 5 samples (mV)
+     - -0.41 to -0.08
+     - -0.57 to -0.23
+     - -0.57 to -0.10
+   * - Error of VREF from the done edge on, 5 samples (%)
+     - 0.13 to 0.16
+     - 0.09 to 0.11
+     - 0.13 to 0.16
+   * - Start-up after a 10 us ramp, 5 samples (us)
+     - 0 to 2.8
+     - 12.2 to 13.5
+     - 7.8 to 9.2
+
+The matched rows come from ``signoff sim signoff/dasrefcal.toml tc ramp
+--corner tt,ss_cold,ff_hot --samples 0 --at tramp=10u`` and the sample rows
+from ``signoff sim signoff/dasrefcal.toml ramp startup --corner
+tt,ss_cold,ff_hot --samples 5 --at tramp=10u``. The matched tc figures were
+taken before the sweep tolerances of 6.5 were tightened, and the ones of the
+release are in the datasheet.
 
 5. Runs with a forced amplifier offset
 ======================================
@@ -428,6 +685,31 @@ under 1 um and out of that bin. A plain ngspice run of the psrr testbench at
 ss, -20 C, 1.62 V now completes (VREF 0.6473 V, 58.2 dB at 1 kHz). The stacked
 diodes at L/W 38 leave the folding sources 0.32 V at tt, 0.327 V at ss, -20 C,
 1.62 V and 0.317 V at ff, 85 C, 1.98 V.
+
+6.4 The tc sweep was not the part calibrated
+--------------------------------------------
+
+A mismatch sample is drawn over the netlist in the order of its instances.
+The calibration deck of the tc testbench had two kit buffers ahead of the
+core, and the sweep deck had one tie cell there, so in a mismatch sample the
+part swept at the held code was not the part whose code was found. The sweep
+deck now holds the same two buffers ahead of the core and puts the tie cell
+after it. Matched runs are not affected.
+
+6.5 Off-curve points in the tc sweep
+------------------------------------
+
+At the default tolerances of the sign-off runs, a few points of the DC sweep
+from -20 to 85 C sat off the smooth curve, by 0.5 mV at 25 C at tt and by up
+to 0.3 mV at ss_cold. Those points needed gmin stepping, and the output of
+the idle latch (strobe low) then settled at a rail instead of its midpoint,
+which is a valid DC solution of a bistable stage. The latch state alone moves
+VREF by less than 0.1 mV, and the rest was the error that the convergence
+tolerances allow. With reltol 1e-6, vntol 1e-8 V and abstol 1e-14 A in the
+sweep deck every point lies on the curve at tt and ss_cold (sweep decks of
+``signoff sim signoff/dasrefcal.toml tc --corner tt,ss_cold,ff_hot
+--samples 0`` run again by hand with those options), and the tt figure fell
+from 25.0 to about 18.6 ppm/C.
 
 7. Drawn leaves
 ===============

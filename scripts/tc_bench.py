@@ -100,13 +100,21 @@ def sweep_deck(header, netlist, code, nodes):
     """The analog part with the code held by tie cells, swept in temperature."""
     bits = ["hi" if (code >> bit) & 1 else "lo" for bit in range(6)]
     lines = ["* tc sweep with the code held"] + common_lines(header, netlist)
+    # A mismatch sample is drawn in the order of the netlist. The two kit
+    # buffers of the ramp testbench therefore stay ahead of the core and the
+    # tie cell follows it, so that the part swept is the part calibrated.
     lines += ["vsup sup 0 {vdd}", "rsup sup vdd 2", "vgnd vss 0 0",
-              "xtie vss vss vdd vdd hi lo sky130_fd_sc_hd__conb_1",
+              "xbclk vss vss vss vdd vdd nc_clk sky130_fd_sc_hd__buf_2",
+              "xbrst vss vss vss vdd vdd nc_rst sky130_fd_sc_hd__buf_2",
               "xdut vdd vss vref vg vg lo lo lo " + " ".join(bits)
               + " q core_ok dasrefcal_analog",
+              "xtie vss vss vdd vdd hi lo sky130_fd_sc_hd__conb_1",
               "xcload vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=31 mf=1 m=1",
               f".nodeset v(vg)={nodes['vg']:.6f} v(xdut.a)={nodes['a']:.6f} "
               f"v(xdut.b)={nodes['b']:.6f} v(vref)={nodes['vref']:.6f}",
+              # At the default tolerances a point that needs gmin stepping
+              # lands up to 0.5 mV off the curve.
+              ".options reltol=1e-6 vntol=1e-8 abstol=1e-14",
               f".dc temp {T_MIN:g} {T_MAX:g} {T_STEP:g}",
               ".control", "run", "wrdata tc_sweep.txt v(vref)", ".endc", ".end", ""]
     return "\n".join(lines)
