@@ -1,0 +1,226 @@
+# ============================================================================
+# test_model.py  --  equations, search, fits and readers of the model
+# ============================================================================
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model import bench, core, fits, netlist, runs  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "model")
+TEMP = 27.0
+SLOPE = 1.4
+SATURATION = 1e-14
+UNIT = 9000.0
+
+
+def ideal_blocks(b_ratio=1.0, out_ratio=1.0, offsets=None):
+    """Exponential DTMOST unit of slope n = 1.4, no replica, an exponential mirror."""
+    volts = np.arange(0.25, 1.0001, 0.005)
+    gate = np.arange(0.3, 1.6, 0.005)
+    i2 = 4e-6 * np.exp(-(gate - 1.0) / 0.05)
+    unit_log = np.log(SATURATION) + volts / (SLOPE * core.thermal_voltage(TEMP))
+    return core.Blocks(temp=TEMP, volts=volts, unit_log=unit_log, replica=np.zeros_like(volts),
+                       r_unit=UNIT, gate=gate, i1=i2 / b_ratio, i2=i2, i3=i2 * out_ratio,
+                       codes=core.CODES, offsets=np.zeros(len(core.CODES)) if offsets is None else offsets)
+
+
+# ----------------------------------------------------------------------------
+# Core equations
+# ----------------------------------------------------------------------------
+
+def test_ptat_current_is_n_vt_ln8_over_r1():
+    point = core.solve(ideal_blocks(), core.MIDSCALE)
+    expected = SLOPE * core.thermal_voltage(TEMP) * np.log(8) / (core.R1_UNITS * UNIT)
+    assert expected == pytest.approx(2.0917e-6, rel=1e-4)
+    assert float(point["i_r1"]) == pytest.approx(expected, rel=1e-5)
+    assert float(point["va"] - point["vc"]) == pytest.approx(SLOPE * core.thermal_voltage(TEMP) * np.log(8), rel=1e-5)
+
+
+def test_reference_sums_ptat_and_ctat_currents_in_r3():
+    point = core.solve(ideal_blocks(out_ratio=1.034), core.MIDSCALE)
+    r2 = core.R2_UNITS * UNIT
+    expected = core.R3_UNITS * UNIT * 1.034 * (float(point["i_r1"]) + float(point["va"]) / r2)
+    assert float(point["vref"]) == pytest.approx(expected, rel=1e-6)
+    assert float(point["vref"]) == pytest.approx(0.671, abs=0.005)
+
+
+def test_mirror_ratio_is_kept():
+    point = core.solve(ideal_blocks(b_ratio=1.05), core.MIDSCALE)
+    assert float(point["i2"] / point["i1"]) == pytest.approx(1.05, rel=1e-6)
+
+
+def test_positive_offset_raises_vref_by_about_r3_over_r1():
+    base = core.solve(ideal_blocks(), core.MIDSCALE)
+    raised = core.solve(ideal_blocks(offsets=np.full(len(core.CODES), 1e-3)), core.MIDSCALE)
+    gain = float(raised["vref"] - base["vref"]) / 1e-3
+    assert float(raised["vb"] - raised["va"]) == pytest.approx(1e-3, rel=1e-9)
+    assert 4.5 < gain < 5.5
+
+
+def test_mismatch_terms_broadcast_and_reject_unknown_names():
+    terms = core.mismatch_terms({"dt1": np.array([0.0, 1e-3])})
+    assert terms["r1"].shape == (2,)
+    with pytest.raises(KeyError):
+        core.mismatch_terms({"dt3": 0.0})
+
+
+def test_vector_solve_matches_scalar_solves():
+    blocks = ideal_blocks()
+    shifts = np.array([-1e-3, 0.0, 2e-3])
+    together = core.solve(blocks, np.full(3, core.MIDSCALE), {"dt1": shifts})["vref"]
+    alone = [float(core.solve(blocks, core.MIDSCALE, {"dt1": shift})["vref"]) for shift in shifts]
+    assert together == pytest.approx(alone, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Trim search
+# ----------------------------------------------------------------------------
+
+def test_search_keeps_last_code_below_zero():
+    step = 0.6e-3
+    blocks = ideal_blocks(offsets=step * (core.CODES - 31.6))
+    assert int(core.search(blocks)) == 31
+    blocks = ideal_blocks(offsets=step * (core.CODES - 40.2))
+    assert int(core.search(blocks)) == 40
+
+
+def test_search_follows_each_part_offset():
+    step = 0.6e-3
+    blocks = ideal_blocks(offsets=step * (core.CODES - 31.6))
+    codes = core.search(blocks, np.array([0.0, 5 * step, -5 * step]))
+    assert list(codes) == [31, 26, 36]
+
+
+def test_search_saturates_at_both_ends():
+    blocks = ideal_blocks(offsets=np.full(len(core.CODES), 1e-3))
+    assert int(core.search(blocks)) == 0
+    blocks = ideal_blocks(offsets=np.full(len(core.CODES), -1e-3))
+    assert int(core.search(blocks)) == 63
+
+
+# ----------------------------------------------------------------------------
+# Worst error
+# ----------------------------------------------------------------------------
+
+def test_worst_error_in_either_order():
+    assert bench.worst_error([0.5e-3, -1.5e-3]) == pytest.approx(1.5e-3)
+    assert bench.worst_error([-1.5e-3, 0.5e-3]) == pytest.approx(1.5e-3)
+    assert bench.worst_error([1.5e-3, -0.5e-3]) == pytest.approx(1.5e-3)
+    assert bench.worst_error([-0.5e-3, 1.5e-3]) == pytest.approx(1.5e-3)
+
+
+def test_worst_error_needs_finite_values():
+    with pytest.raises(ValueError):
+        bench.worst_error([0.1, np.nan])
+    with pytest.raises(ValueError):
+        bench.worst_error([])
+
+
+# ----------------------------------------------------------------------------
+# Fits
+# ----------------------------------------------------------------------------
+
+def test_code_offsets_pass_through_the_simulated_codes():
+    moved = [1e-9 * (2 * core.CODES - 63.0)]
+    amp = {"codes": [0, 31, 32, 63], "offsets": [np.array([-15.9e-3, -0.26e-3, 0.30e-3, 16.2e-3])]}
+    offsets = fits.code_offsets(amp, moved, 0)
+    assert offsets[[0, 31, 32, 63]] == pytest.approx(amp["offsets"][0], abs=1e-9)
+    assert np.all(np.diff(offsets) > 0)
+
+
+def test_code_offsets_refuse_a_trim_that_turns_back():
+    moved = [1e-9 * (2 * core.CODES - 63.0)]
+    amp = {"codes": [0, 31, 32, 63], "offsets": [np.array([-15.9e-3, 0.4e-3, 0.30e-3, 16.2e-3])]}
+    with pytest.raises(ValueError):
+        fits.code_offsets(amp, moved, 0)
+
+
+def test_resistor_tempco_known_answer():
+    temps = np.arange(-20.0, 86.0)
+    unit = 9000.0 * (1 + 500e-6 * (temps - 27) + 1.2e-6 * (temps - 27) ** 2)
+    value, first, second = fits.resistor_tempco({"temps": temps, "unit": unit})
+    assert value == pytest.approx(9000.0, rel=1e-9)
+    assert first == pytest.approx(500e-6, rel=1e-6)
+    assert second == pytest.approx(1.2e-6, rel=1e-6)
+
+
+def test_temperatures_hold_the_corner_and_27_c():
+    temps = fits.temperatures(-20)
+    assert temps[0] == -20 and temps[-1] == 85 and 27 in temps
+    assert 62 in fits.temperatures(62)
+
+
+# ----------------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------------
+
+def test_sweep_is_read():
+    table = runs.read_table(os.path.join(CASES, "sweep.txt"), 4, 3)
+    assert table.shape == (3, 4)
+    assert table[1, 1] == pytest.approx(1.1e-6)
+
+
+@pytest.mark.parametrize("name", ["sweep_garbled.txt", "sweep_short_row.txt"])
+def test_garbled_sweep_fails(name):
+    with pytest.raises(ValueError):
+        runs.read_table(os.path.join(CASES, name), 4, 3)
+
+
+def test_sweep_with_too_few_rows_fails():
+    with pytest.raises(ValueError):
+        runs.read_table(os.path.join(CASES, "sweep.txt"), 4, 10)
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        runs.read_table(str(tmp_path / "dt_0.txt"), 4, 3)
+
+
+def test_printed_values_are_read_and_missing_ones_fail():
+    with open(os.path.join(CASES, "amp.log")) as handle:
+        printed = runs.read_printed(handle.read(), r"(?:vos|fp|fn|sens)_[\d_]+")
+    assert runs.need(printed, ["vos_0_31", "vos_0_32"]) == pytest.approx([-2.5778325180e-04, 3.0409208216e-04])
+    with pytest.raises(ValueError):
+        runs.need(printed, ["vos_0_63"])
+
+
+def test_garbled_printed_value_fails():
+    with open(os.path.join(CASES, "amp_garbled.log")) as handle:
+        text = handle.read()
+    with pytest.raises(ValueError):
+        runs.read_printed(text, r"vos_[\d_]+")
+
+
+def test_deck_with_an_unfilled_field_fails():
+    with pytest.raises(KeyError):
+        runs.fill("analog", {"header": "h.spice"})
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+def test_netlist_devices_and_areas():
+    subckts = netlist.read_subckts(os.path.join(CASES, "leaves.spice"))
+    assert set(subckts) == {"pair", "stage", "amp"}
+    pair = subckts["pair"]
+    assert [inst.name for inst in pair.find(netlist.KIT_MOS, g="inp")] == ["x1"]
+    assert pair.instances[1].params["as"] == pytest.approx(1187.6)
+    assert pair.instances[1].area == pytest.approx(50.0)
+    devices = netlist.kit_devices(subckts, "amp", "xamp")
+    assert [path for path, _ in devices] == ["xamp.xpair.x0", "xamp.xpair.x1", "xamp.xstage.xmpf1"]
+    assert devices[2][1].area == pytest.approx(14 * 11.2)
+
+
+def test_threshold_sigma_from_gate_area():
+    subckts = netlist.read_subckts(os.path.join(CASES, "leaves.spice"))
+    coefficients = {"sw_mm_vth0_sky130_fd_pr__nfet_01v8": 3.356e-3, "mismatch_factor": 1.0}
+    sigma = netlist.vt_sigma(coefficients, subckts["pair"].instances[0])
+    assert sigma == pytest.approx(3.356e-3 / 50 ** 0.5)
+    with pytest.raises(ValueError):
+        netlist.vt_sigma(coefficients, subckts["stage"].instances[0])
