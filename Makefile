@@ -71,6 +71,39 @@ crossings: all
 	signoff sim sweeps/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CORES) --out $(CROSS_OUT)
 
 # ----------------------------------------------------------------------------
+# Datasheet plots from signoff sim runs at the locked corners, outside CI
+# ----------------------------------------------------------------------------
+
+.PHONY: datasheet-plots
+
+PLOT_CORNERS := tt,ss_cold,ff_hot
+PLOT_OUT     ?= $(BUILD)/plots
+
+datasheet-plots: all
+	signoff sim signoff/dasrefcal.toml tc --corner $(PLOT_CORNERS) --samples 0 -j $(CORES) --out $(PLOT_OUT)/tc
+	signoff sim signoff/dasrefcal.toml psrr --corner $(PLOT_CORNERS) --samples 0 -j $(CORES) --out $(PLOT_OUT)/psrr
+	signoff sim signoff/dasrefcal.toml ramp --corner $(PLOT_CORNERS) --samples 0 --at tramp=10u -j $(CORES) --out $(PLOT_OUT)/ramp
+	$(PYTHON) scripts/plot_datasheet.py $(PLOT_OUT) --corners $(PLOT_CORNERS)
+
+# ----------------------------------------------------------------------------
+# Model records from the model testbench's fits, outside CI
+# ----------------------------------------------------------------------------
+
+.PHONY: model-mc model-trim
+
+MODEL_CORNERS := tt,ss_cold,ff_hot
+MODEL_OUT     ?= $(BUILD)/model
+MODEL_PARTS   ?= 5000
+
+model-mc: all
+	signoff sim signoff/dasrefcal.toml model --corner tt --samples 0 -j 1 --out $(MODEL_OUT)/mc
+	$(PYTHON) -m model.mc $(MODEL_OUT)/mc/spec/model/tt/model_fit.json --parts $(MODEL_PARTS) --plot doc/vref_hist.png
+
+model-trim: all
+	signoff sim signoff/dasrefcal.toml model --corner $(MODEL_CORNERS) --samples 0 -j $(CORES) --out $(MODEL_OUT)/trim
+	$(PYTHON) -m model.trim $(MODEL_OUT)/trim/spec/model/*/model_fit.json --plot doc/trim_codes.png
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
@@ -101,6 +134,13 @@ logic-test: rtl/cal_sar.sv tests/logic/cal_sar_tb.sv
 	@mkdir -p $(BUILD)/work/logic
 	iverilog -g2012 -Wall -Wno-timescale -o $(BUILD)/work/logic/cal_sar_tb.vvp tests/logic/cal_sar_tb.sv rtl/cal_sar.sv
 	vvp -n $(BUILD)/work/logic/cal_sar_tb.vvp
+
+# Stock OpenROAD flow on sky130hd, routed and timed at slow and fast corners
+FLOW_OUT ?= $(BUILD)/flow
+
+.PHONY: flow
+flow:
+	bash flow/cal_sar_flow.sh $(FLOW_OUT)
 
 clean:
 	rm -rf $(BUILD)

@@ -28,6 +28,7 @@ ac dec 20 10 10meg
 let rejection_db = -db(v(vref))
 meas ac psrr_db find rejection_db at=1e3
 meas ac psrr_100k_db find rejection_db at=1e5
+wrdata psrr_curve.txt rejection_db
 .endc
 
 .end

@@ -16,19 +16,26 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PLOT = os.path.join(ROOT, "build", "run", "ramp_tt.png")
 
 
+def read_wave(path):
+    """Time in us, then VREF, done, cal and VDD, from the ramp testbench's wrdata file."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] < 8 or len(data) < 2:
+        raise ValueError(f"garbled waveform file {path}")
+    return data[:, 0] * 1e6, data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+
+
 def main():
     waves = glob.glob(os.path.join(ROOT, "build", "signoff", "**", "ramp_wave.txt"), recursive=True)
     if not waves:
         print("no ramp_wave.txt under build/signoff: run the ramp testbench first", file=sys.stderr)
         return 1
     path = max(waves, key=os.path.getmtime)
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] < 8:
-        print(f"garbled waveform file {path}", file=sys.stderr)
+    try:
+        time_us, vref, done, cal, vdd = read_wave(path)
+    except ValueError as error:
+        print(error, file=sys.stderr)
         return 1
 
-    time_us = data[:, 0] * 1e6
-    vref, done, cal, vdd = data[:, 1], data[:, 3], data[:, 5], data[:, 7]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
     top.plot(time_us, vref, label="VREF")
     top.set_ylabel("VREF (V)")
