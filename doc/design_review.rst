@@ -196,8 +196,10 @@ run that now covers it.
      - The temperature coefficient spread from 17 to 76 ppm/C over 8 samples
        at tt, and reached 93 ppm/C at ss, 1.98 V, low resistors.
      - medium
-     - Input pair at L = 5 um, 0.12 mV sigma of offset (design notes 7.4),
-       with which 8 samples at tt read 24.4 to 58.6 ppm/C.
+     - Input pair at L = 5 um, 0.12 mV sigma of offset (design notes 7.4).
+       Then folding sources and mirror of twice the area, no midscale unit so
+       that the residue of the search is centred, and 5% more current in B
+       (design notes 4.4 and 4.5).
      - Row tc_mismatch, 80 ppm/C or less in 8 samples at tt
    * - V4
      - Calibration and start-up at the slow and fast corners were run only
@@ -220,3 +222,28 @@ run that now covers it.
      - Breakpoints after each clock edge in place of the 10 ns step cap
        (design notes 3.1); rows at the same point share runs.
      - CI time recorded in the README
+   * - V7
+     - The tc testbench swept a different mismatch draw from the one it
+       calibrated, and points of its DC sweep that needed gmin stepping sat up
+       to 0.5 mV off the curve.
+     - medium
+     - Same instance order ahead of the core in both decks, tight tolerances
+       in the sweep (design notes 6.4 and 6.5).
+     - Rows tc, tc_stretch and tc_mismatch
+   * - V8
+     - Without the midscale unit, code 100000 lies half a step off zero and
+       the trim range fell to -14.4 to +14.5 mV at ss, -20 C.
+     - medium
+     - DAC diode narrowed to 70 um, -16.1 to +16.2 mV at ss, -20 C (design
+       notes 1.4). The search itself is unchanged and still keeps the last
+       code that the latch reads high.
+     - Hand run of the trim testbench at ss; the model prints the trim step
+       at every corner; row offset_residual
+   * - V9
+     - MP1 carries 1/1.05 of MP2, so with A equal to B the excess current of
+       B flows in DT2 and the DTMOST currents are no longer equal.
+     - low
+     - Intended: the excess adds PTAT slope in a finer step than one resistor
+       unit. The model takes the drawn mirror ratios from the netlist and
+       agrees with the transistors within 0.1 mV.
+     - Row model at every corner

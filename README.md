@@ -37,77 +37,20 @@ calibration logic `rtl/cal_sar.sv` is synthesised to sky130_fd_sc_hd cells,
 and every whole-circuit testbench simulates that netlist at transistor level,
 so the logic's current is part of the supply current.
 
-## 2. Results
+## 2. Datasheet
 
-The figures below come from `signoff run signoff/dasrefcal.toml` of this
-release, which ended in SIGNOFF OPEN (open items in `signoff/pending`), and
-from `signoff sim` runs of the same configuration for the mismatch samples at
-ss_cold and ff_hot. In every whole-circuit run the three drawn core leaves
-(dt_pair, r_ratio and in_pair) are their netlists extracted from the Magic
-layout with wiring capacitance, and the other leaves are xschem schematics
-with junction areas and estimated wire loads, together with the SPICE levels
-above them and the synthesised logic as kit cells, in ngspice. The source
-column calls this the extracted core. The corners are tt (1.8 V, 27 C),
-ss_cold (ss, high resistors and capacitors, 1.62 V, -20 C) and ff_hot (ff,
-low resistors and capacitors, 1.98 V, 85 C). The ramp figures hold for supply
-ramps of 10 and 100 us, and a range over samples is given where a row has
-mismatch samples.
+The datasheet, `doc/datasheet.rst`, gives the ports, the operating conditions
+and every result: the reference before and after calibration, its sigma, the
+temperature coefficient, start-up and calibration time, supply current,
+supply rejection, loop stability, output noise, area and the limits of use.
+Each figure there names the run that made it and whether it comes from the
+model, the schematic or the extracted core.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| VREF after calibration (V) | 0.585 to 0.715, typical 0.60 to 0.70 | 0.6459 | 0.6449 to 0.6450 | 0.6492 | extracted core |
-| VREF sigma after calibration, 30 samples (mV) | 3 or less | 1.65 | | | extracted core |
-| Calibration done, VREF within 0.5% (us after ramp end) | 50 or less | 37.5 | 37.5 | 37.5 | extracted core |
-| Error of VREF from the done edge on, 5 samples (%) | 0.5 or less | 0.07 to 0.09 | 0.03 to 0.06 | 0.09 to 0.10 | extracted core |
-| Input offset left after calibration, 5 samples (mV) | -0.7 to 0.7 | -0.61 to -0.15 | -0.56 to -0.16 | -0.67 to -0.12 | extracted core |
-| Supply current after calibration (uA) | 40 or less | 23.1 | 20.6 | 27.0 | extracted core |
-| Start-up within 1% (us after ramp end) | 20 or less | 0 to 2.0 | 0 to 12.9 | 0 to 8.1 | extracted core |
-| Start-up within 1%, 10 us ramp, 4 samples (us) | 20 or less | 0 to 2.3 | 12.8 to 13.0 | 8.1 to 9.0 | extracted core |
-| Phase margin, loop broken at VG (deg) | 45 or more | 100.3 | 105.0 | 96.0 | extracted core |
-| Phase margin, 10 samples (deg) | 45 or more | 100.0 to 101.1 | 104.5 to 106.1 | 95.8 to 96.4 | extracted core |
-| Loop crossing frequency (kHz) | | 51.6 | 52.9 | 49.2 | extracted core |
-| Supply rejection at 1 kHz (dB) | 40 or more | 59.5 | 58.2 | 61.7 | extracted core |
-| Supply rejection at 1 kHz, 10 samples (dB) | 40 or more | 54.3 to 75.4 | 52.9 to 60.6 | 56.7 to 74.6 | extracted core |
-| Temperature coefficient, box, -20 to 85 C (ppm/C) | 80 or less, stretch 40 | 38.5 | 58.7 | 24.5 | extracted core |
-| Temperature coefficient, 8 samples (ppm/C) | 80 or less | 24.4 to 58.6 | | | extracted core |
-| Code found (no mismatch) | | 011111 | 011111 | 011111 | extracted core |
-| Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
-
-Before calibration, at the end of SETTLE with the code at midscale, VREF reads
-0.655 to 0.693 V over the matched ramp runs, because the loop has not yet
-settled from the preset. Over the 30 samples at tt the search found codes 28
-to 35. The uncalibrated input offset sigma of the amplifier is 0.66 mV
-(20 mismatch seeds of benches/blocks/amp_mc.sp, tt, schematic). One trim
-step is 0.56 mV at the input at 27 C (benches/blocks/amp_trim.sp, tt,
-schematic), about 2.8 mV at VREF with the loop's offset gain of about 5. The
-search leaves the offset within one step below zero, so the residual offset
-reads -0.1 to -0.7 mV. The specification rows of the model and of the
-OpenROAD flow of the logic have no figure yet.
-
-![Power-up and calibration at tt, 10 us ramp (schematic, signoff run)](doc/ramp_tt.png)
-
-The DTMOST unit (pfet_01v8, W/L 128/2 um in 8 fingers, 16 nA/um) was chosen
-from a characterization of five geometries at 16 temperatures
-(`scripts/dt_char.py`, schematic units with the junctions of the layout).
-
-![DTMOST unit characterization (schematic)](doc/dt_unit.png)
-
-## 3. Ports
-
-The top cell has the following ports.
-
-| Port | Direction | Description |
-|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V, one supply for analog and logic |
-| vref | output | 0.65 V, for a 2 pF load and no DC load |
-| clk | input | 1 MHz, must run until done is asserted |
-| rst_n | input | from the power-on reset; low restarts calibration with the preset code |
-| done | output | asserted when the code is found and the loop has settled again |
-
-## 4. Building and testing
+## 3. Building and testing
 
 The following tools are required: ngspice, xschem, Magic, Netgen, KLayout,
-Yosys (with read_slang), Icarus Verilog, Python 3 with numpy, matplotlib and pytest, the SKY130 PDK
+Yosys (with read_slang), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts
+under `FLOW_HOME`, Python 3 with numpy, matplotlib and pytest, the SKY130 PDK
 under `PDK_ROOT`, and `signoff`, the sign-off command of the design
 environment. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is listed in
@@ -117,6 +60,10 @@ off. `SIGNOFF OPEN` means that everything that failed is listed in
 |---|---|
 | `make` | netlists the xschem leaves, draws the core leaves in Magic and synthesises the calibration logic |
 | `make plots` | writes the layout pictures `doc/layout_*.png` |
+| `make flow` | takes the calibration logic through the stock OpenROAD flow (`flow/`) into `build/flow` |
+| `make datasheet-plots CORES=2` | runs tc, psrr and ramp at the three corners and writes `doc/vref_temp.png`, `doc/psrr.png` and `doc/ramp_corners.png` |
+| `make model-mc` | fits the model at tt and writes a Monte Carlo of 5000 parts, `doc/vref_hist.png` |
+| `make model-trim CORES=2` | fits the model at the three corners and writes the 64-code trim characteristic, `doc/trim_codes.png` |
 | `make crossings` | runs the shortest testbenches at the two crossings (`sweeps/crossings.toml`), outside CI |
 | `make run` | runs the ramp testbench once at typical and plots VREF, cal and done to `build/run/ramp_tt.png` |
 | `make test` | Python tests, the Icarus testbench of the logic, then `signoff run` on every configuration in `signoff/` |
@@ -151,8 +98,9 @@ ramp, 18 startup and 11 tc transients and 66 loop and psrr runs, besides the
 leaf configurations. The 30 samples of row sigma are about 140 CPU minutes of
 that. CI aims at 30 minutes, so the time is listed in `signoff/pending`.
 
-## 5. Documents
+## 4. Documents
 
+- `doc/datasheet.rst`: the datasheet.
 - `doc/design_review.rst`: review findings of the plan and the run that covers each.
 - `doc/design_notes.rst`: design failures met, with cause and fix.
 - `signoff/pending`: every row and part of the specification that is not met or not built yet.
