@@ -321,7 +321,7 @@ notes give the budget of the mismatch terms.
 .. figure:: vref_temp.png
 
    VREF against temperature at the three corners, code found at 27 C held
-   (extracted core).
+   (extracted core, ``make datasheet-plots``).
 
 4.4 Start-up, calibration time and supply current
 -------------------------------------------------
@@ -366,12 +366,14 @@ rises and VREF stays within 0.5% of its final value.
 
 All figures come from the extracted core. The calibration takes 36 clock
 edges after rst_n rises, 20 for the search and 16 for the loop to settle
-before done.
+before done. During the supply ramp VREF overshoots to about 1.15 V before
+the start-up circuit and the loop take hold, and it then sits at 0.7 to 0.8 V on
+the preset code until the search begins.
 
 .. figure:: ramp_corners.png
 
    Power-up and calibration at the three corners after a 10 us supply ramp
-   (extracted core).
+   (extracted core, ``make datasheet-plots``).
 
 4.5 Supply rejection and loop stability
 ---------------------------------------
@@ -424,7 +426,8 @@ frequency the rejection falls, and it reaches its lowest, about 24 dB, near
 
 .. figure:: psrr.png
 
-   Supply rejection against frequency at the three corners (extracted core).
+   Supply rejection against frequency at the three corners (extracted core,
+   ``make datasheet-plots``).
 
 4.6 Output noise
 ----------------
@@ -542,5 +545,6 @@ so the area of the whole IP is not given.
   and the search moves it until done rises.
 - Supply rejection is given at 1 kHz. It falls below 40 dB above about
   200 kHz (section 4.5).
+- VREF overshoots to about 1.15 V during the supply ramp (section 4.4).
 - vref takes no DC load. The testbenches load it with 2 pF.
 - Output noise is an estimate from .noise (section 4.6).

@@ -1012,7 +1012,8 @@ by the startup testbench of 8.1, so neither was run.
 ------------
 
 No block stops working at either crossing, and every locked limit holds. The
-figures with the least margin are these:
+figures with the least margin are these. They were taken before the changes
+of 4.5 and 4.6, and the crossings have not been run again since.
 
 - Start-up at ff_hot_lv takes 15.5 us against the limit of 20 us, and at
   most 7.6 us at ff_hot. VREF overshoots to 1.03 V at the end of the ramp and then
@@ -1026,3 +1027,62 @@ figures with the least margin are these:
   below the 1.05 V of 1.6.
 - At ff_hot_lv the loop crosses at 31.7 kHz with 66 dB of gain at DC, against
   50 to 53 kHz at the locked corners, and keeps 99 degrees of margin.
+
+9. CI time
+==========
+
+CI aims at 30 minutes on eight cores. The whole ``signoff run
+signoff/dasrefcal.toml`` of the release took 35.2 minutes of wall time and
+266 CPU minutes on the eight cores with nothing else running. The run folders
+give the following shares, as the time from a run's deck to its last file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - Time (min)
+     - Longest run (min)
+   * - ramp
+     - 46
+     - 172.8
+     - 7.1
+   * - startup
+     - 18
+     - 40.0
+     - 4.0
+   * - tc
+     - 11
+     - 43.5
+     - 4.4
+   * - loop and psrr
+     - 66
+     - 4.2
+     - 0.1
+   * - model, flow and logic
+     - 5
+     - 3.6
+     - 1.6
+
+The locked rows alone need 36 ramp runs (30 of them for row sigma), six
+startup runs and three tc runs, about 167 CPU minutes or 21 minutes on eight
+cores. The rows that hold the design over mismatch at every corner
+(done_settled, offset_residual, startup_mismatch and tc_mismatch) add ten
+ramp, twelve startup and eight tc runs, about 97 CPU minutes. With them the
+aim can only be met if one whole-circuit transient costs about a quarter
+less. Three attempts were made on that cost, all on the ramp run of 10 us at
+tt:
+
+- Breakpoints 0 to 4 ns after every clock edge in place of a 10 ns step cap,
+  with a 100 ns step elsewhere: 258 to 192 s (3.1). Kept.
+- KLU as the sparse solver: about a quarter off. Kept.
+- trtol 7 (the ngspice default) and a 200 ns step, with the breakpoints kept:
+  187 CPU minutes and 25.2 minutes for the whole run, but in sample 10 of row
+  sigma the latch decided bit 4 wrongly, the code found was 001111 instead of
+  011111, VREF read 580.95 mV and row sigma read 12.35 mV (whole ``signoff
+  run`` of a copy with ``.options trtol=7`` and ``tran 10n tstop 0 200n`` in
+  the ramp, startup and tc decks). Not kept, because the latch decisions need
+  the tight truncation error.
+
+CI time therefore stays over the aim and is listed in signoff/pending with the
+time of the last clean CI run.

@@ -75,28 +75,25 @@ DTMOST unit and resistor ratios come from `scripts/dt_char.py`, which runs
 `benches/blocks/dt_char.sp` and writes `doc/dt_unit.png`.
 
 The time of one run of each testbench, with one ngspice thread and the drawn
-core extracted, is given below. It is the median wall time of the runs inside
-one `signoff run signoff/dasrefcal.toml` with six runs sharing the eight cores,
-which is close to their CPU time. A run alone on the machine takes about half
-as long. The whole-circuit runs keep `trtol=1` and place breakpoints after
-every clock edge, which the kit flops of the logic need (design notes 3.1).
+core extracted, is given below. It is the median time from deck to last file
+of the runs inside one `signoff run signoff/dasrefcal.toml` on the eight cores
+with eight runs at a time, which is close to their CPU time. The whole-circuit
+runs keep `trtol=1` and place breakpoints after every clock edge, which the
+kit flops and the latch decisions need (design notes 3.1 and 9).
 
 | Testbench | Time of one run |
 |---|---|
-| ramp, 10 us ramp | 4.6 min |
-| ramp, 100 us ramp | 9.1 min |
-| startup, 10 us ramp | 2.7 min |
-| startup, 100 us ramp | 4.8 min |
-| tc (calibration transient and DC sweep) | 5.5 min |
+| ramp, 10 us ramp | 3.5 min |
+| ramp, 100 us ramp | 7.1 min |
+| startup, 10 us ramp | 1.9 min |
+| startup, 100 us ramp | 4.0 min |
+| tc (calibration transient and DC sweep) | 3.9 min |
+| model (block fits, DC and .noise runs) | 41 s |
 | loop | 4 s |
 | psrr | 4 s |
+| flow (OpenROAD, calibration logic) | 1.6 min |
 
-A whole `.ci/run` on a clean clone with an empty HOME (`time .ci/run`) took
-45.3 minutes of wall time and 298 minutes of CPU time (295.9 user, 2.4
-system) on the eight cores, while another job held two of them. It runs 46
-ramp, 18 startup and 11 tc transients and 66 loop and psrr runs, besides the
-leaf configurations. The 30 samples of row sigma are about 140 CPU minutes of
-that. CI aims at 30 minutes, so the time is listed in `signoff/pending`.
+A whole `.ci/run` on a clean clone with an empty HOME is timed at the end of each release and given in `signoff/pending`.
 
 ## 4. Documents
 
