@@ -314,9 +314,14 @@ with the code found by a power-up run at 27 C held by kit tie cells.
      - 26.9, 2.2
      - model
 
-The model's 5000 parts at tt (``make model-mc``) spread from 16.1 to
-32.5 ppm/C with a sigma of 2.7 ppm/C, and none exceeds 40 ppm/C. The design
-notes give the budget of the mismatch terms.
+The 8 samples on transistors at tt have a mean of 21.4 ppm/C and a sigma of
+4.1 ppm/C, against 19.6 and 2.8 ppm/C from the model. Eight samples leave the
+sigma uncertain by about a quarter. The model also lets the offset of the
+folding sources and the NMOS mirror scale with the trim step over
+temperature, while the design notes find that it only partly does, and it
+leaves out the mismatch of the trim DAC. The model's 5000 parts at tt
+(``make model-mc``) spread from 16.1 to 32.5 ppm/C with a sigma of
+2.7 ppm/C, and none exceeds 40 ppm/C.
 
 .. figure:: vref_temp.png
 

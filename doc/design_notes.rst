@@ -756,7 +756,7 @@ metal2 in the channel between the rows, and the drain and tail straps reach
 metal3 lines at both ends of the array.
 
 7.4 Input pair offset at L = 3 um
---------------------------------
+---------------------------------
 
 The first drawn quad, W/L 100/3 um per device, gave 0.205 mV sigma of offset
 and missed the row pair_offset at 0.62 mV for the mean plus three sigma

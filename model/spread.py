@@ -94,7 +94,7 @@ def budget(fit, blocks, code, point):
 
 
 def calibrated_sigma(changes, gain, step):
-    """Every term but the offset, which the search leaves within one step below zero."""
+    """Every term but the offset, whose residue after the search spreads evenly over one step."""
     kept = sum(value ** 2 for name, value in changes.items() if name != "vos")
     return float(np.sqrt(kept + (gain * step) ** 2 / 12))
 
