@@ -1084,5 +1084,7 @@ tt:
   the ramp, startup and tc decks). Not kept, because the latch decisions need
   the tight truncation error.
 
-CI time therefore stays over the aim and is listed in signoff/pending with the
-time of the last clean CI run.
+CI time therefore stays over the aim. In the clean ``.ci/run`` of the
+release, with an empty HOME, the whole run took 33.9 minutes of wall time and
+248 CPU minutes, 31 minutes of it in ``signoff run signoff/dasrefcal.toml``,
+and it is listed in signoff/pending with that figure.
