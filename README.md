@@ -103,6 +103,16 @@ OpenROAD flow, besides the leaf configurations. CI aims at 30 minutes, so the
 time is listed in `signoff/pending`, and design notes section 9 gives its
 analysis and the attempts on it.
 
+The planted faults below are patches that `signoff run` applies to a copy of
+the project. Each must fail its check while the clean copy passes.
+
+| Patch under `tests/faults/` | Slip | Caught by |
+|---|---|---|
+| `swapped_amp_inputs.patch` | error amplifier inputs swapped in the top cell | row psrr |
+| `unequal_r2_units.patch` | R2B drawn and netlisted with 38 units against 40 in R2A | row model |
+| `dt_pair_open_sources.patch` | one DT2 source track left out of the layout script | LVS of dt_pair |
+| `sar_bit_not_cleared.patch` | a trial bit of the search never cleared | row logic_bench |
+
 ## 4. Documents
 
 - `doc/datasheet.rst`: the datasheet.
