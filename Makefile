@@ -63,7 +63,7 @@ run: all
 # ----------------------------------------------------------------------------
 
 CROSSINGS     := ss_cold_hv,ff_hot_lv
-CROSS_BENCHES := loop psrr startup ptat ratio offset switch
+CROSS_BENCHES := loop psrr startup tc ptat ratio offset switch
 CROSS_OUT     ?= $(BUILD)/crossings
 CORES         ?= 1
 

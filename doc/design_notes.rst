@@ -1013,7 +1013,7 @@ by the startup testbench of 8.1, so neither was run.
 
 No block stops working at either crossing, and every locked limit holds. The
 figures with the least margin are these. They were taken before the changes
-of 4.5 and 4.6, and the crossings have not been run again since.
+of 4.5 and 4.6, and 8.4 gives the runs repeated after them.
 
 - Start-up at ff_hot_lv takes 15.5 us against the limit of 20 us, and at
   most 7.6 us at ff_hot. VREF overshoots to 1.03 V at the end of the ramp and then
@@ -1027,6 +1027,41 @@ of 4.5 and 4.6, and the crossings have not been run again since.
   below the 1.05 V of 1.6.
 - At ff_hot_lv the loop crosses at 31.7 kHz with 66 dB of gain at DC, against
   50 to 53 kHz at the locked corners, and keeps 99 degrees of margin.
+
+8.4 Crossings after the changes of 4.5 and 4.6
+----------------------------------------------
+
+``make crossings CORES=8`` was run again after those changes, now with the tc
+testbench in sweeps/crossings.toml, and the tc testbench with 8 mismatch
+samples at both crossings (``signoff sim sweeps/crossings.toml tc --corner
+ss_cold_hv,ff_hot_lv --samples 8``). Every figure comes from the schematic
+with dt_pair, r_ratio and in_pair extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_hv
+     - ff_hot_lv
+   * - Phase margin (deg)
+     - 99.4
+     - 98.5
+   * - Supply rejection at 1 kHz (dB)
+     - 59.3
+     - 65.0
+   * - Start-up after a 10 us ramp (us)
+     - 0.2
+     - 16.2
+   * - tc, matched (ppm/C)
+     - 52.0
+     - 31.3
+   * - tc, 8 samples (ppm/C)
+     - 37.9 to 61.8
+     - 27.3 to 39.6
+
+Before the changes the same 8 samples at ss_cold_hv read 63.5 to 93.2 ppm/C
+with the input pair at L = 3 um. Start-up at ff_hot_lv keeps the least margin,
+3.8 us under the limit of 20 us.
 
 9. CI time
 ==========
