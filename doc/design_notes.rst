@@ -1059,8 +1059,8 @@ with dt_pair, r_ratio and in_pair extracted.
      - 37.9 to 61.8
      - 27.3 to 39.6
 
-Before the changes the same 8 samples at ss_cold_hv read 63.5 to 93.2 ppm/C
-with the input pair at L = 3 um. Start-up at ff_hot_lv keeps the least margin,
+Before the changes, and before the fix of 6.4, 8 samples at ss_cold_hv read
+63.5 to 93.2 ppm/C on the schematic with the input pair at L = 3 um. Start-up at ff_hot_lv keeps the least margin,
 3.8 us under the limit of 20 us.
 
 9. CI time
