@@ -38,7 +38,7 @@ def analog_deck(header, cells, code, point, noise=False):
 
 def transistor_run(folder, header, cells, code, point, noise=False):
     name = f"analog_{code}"
-    log = runs.run(analog_deck(header, cells, code, point, noise), name, folder)
+    log = runs.run_ngspice(analog_deck(header, cells, code, point, noise), name, folder)
     names = ["vref_op", "vg_op", "a_op", "b_op", "c_op", "ok_op"] + (["noise_uv_rms"] if noise else [])
     values = dict(zip(names, runs.need(runs.read_printed(log, "|".join(names)), names)))
     if values["ok_op"] < 0.5 * float(os.environ.get("SIGNOFF_VDD", 1.8)):

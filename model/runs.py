@@ -1,25 +1,19 @@
 # ============================================================================
-# runs.py  --  deck filling, ngspice runs and result readers
+# runs.py  --  deck filling and result readers
 # ============================================================================
 
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
-from deck_text import ROOT, STD_CELLS  # noqa: E402
+from deck_text import ROOT, STD_CELLS, SimulationError, run_ngspice  # noqa: E402, F401
 
 DECKS = os.path.join(ROOT, "benches", "model")
 TOP = os.path.join(ROOT, "spice", "dasrefcal.spice")
 ERROR_AMP = os.path.join(ROOT, "spice", "error_amp.spice")
-FAILED = re.compile(r"(?mi)^\s*error\b|simulation\(s\) aborted|timestep too small")
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 def fill(name, values):
@@ -32,20 +26,6 @@ def fill(name, values):
     if left:
         raise KeyError(f"deck {name} still needs {', '.join(sorted(set(left)))}")
     return text
-
-
-def run(text, name, folder):
-    """Run one deck in folder; the log, or SimulationError."""
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or FAILED.search(log):
-        raise SimulationError(f"ngspice failed on {name}, see {folder}/{name}.log")
-    return log
 
 
 # ----------------------------------------------------------------------------

@@ -5,12 +5,11 @@
 
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
-from deck_text import ROOT, STD_CELLS, bench_body
+from deck_text import ROOT, STD_CELLS, bench_body, run_ngspice
 
 TOP = os.path.join(ROOT, "spice", "dasrefcal.spice")
 
@@ -118,20 +117,6 @@ def sweep_deck(header, netlist, code, nodes):
               f".dc temp {T_MIN:g} {T_MAX:g} {T_STEP:g}",
               ".control", "run", "wrdata tc_sweep.txt v(vref)", ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def run_ngspice(deck_text, name, folder):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(deck_text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or re.search(r"(?mi)^\s*error|simulation\(s\) aborted|timestep too small", log):
-        raise RuntimeError(f"ngspice failed on {name}, see {folder}/{name}.log")
-    return log
 
 
 # ----------------------------------------------------------------------------
