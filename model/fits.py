@@ -37,6 +37,12 @@ def shift_lines(devices, name, delta, first=0):
             for k, (path, inst) in enumerate(devices, start=first)]
 
 
+def with_shift(devices, name, lines, first=0):
+    """lines run with every device's delvto raised by DELTA_VT, then restored."""
+    return (shift_lines(devices, name, DELTA_VT, first) + lines
+            + shift_lines(devices, name, 0.0, first))
+
+
 # ----------------------------------------------------------------------------
 # DTMOST unit and replica
 # ----------------------------------------------------------------------------
@@ -58,10 +64,8 @@ def simulate_dt(folder, header, cells, subckts, temps, corner_index):
     for k, temp in enumerate(temps):
         steps += [f"option temp={temp:g}", sweep, f"wrdata dt_{k}.txt i(vdt1) i(vdt2) i(vrep)", "destroy all"]
         if k == corner_index:
-            steps += shift_lines(devices, "dvt", DELTA_VT)
-            steps += [sweep, f"wrdata dt_shift.txt i(vdt1)", "destroy all"]
-            steps += shift_lines(devices, "dvt", 0.0)
-    runs.run(runs.fill("dt_unit", {"header": header, "netlist": cells, "steps": "\n".join(steps)}),
+            steps += with_shift(devices, "dvt", [sweep, "wrdata dt_shift.txt i(vdt1)", "destroy all"])
+    runs.run_ngspice(runs.fill("dt_unit", {"header": header, "netlist": cells, "steps": "\n".join(steps)}),
              "dt_unit", folder)
 
     count = int(round((DT_VOLTS[1] - DT_VOLTS[0]) / DT_VOLTS[2]))
@@ -102,7 +106,7 @@ def simulate_resistors(folder, header, cells, nodes, temps):
     low, high = np.floor(min(temps)), np.ceil(max(temps))
     values = {"header": header, "netlist": cells, "t_min": f"{low:g}", "t_max": f"{high:g}", "t_step": 1}
     values.update({name: f"{nodes[name]:.6f}" for name in ("va", "vb", "vc", "vref")})
-    runs.run(runs.fill("r_unit", values), "r_unit", folder)
+    runs.run_ngspice(runs.fill("r_unit", values), "r_unit", folder)
     count = int(high - low) + 1
     table = runs.read_table(os.path.join(folder, "r_unit.txt"), 5, count)
     temps, i_a, i_b, i_c, i_ref = table.T
@@ -182,10 +186,8 @@ def simulate_mirror(folder, header, cells, subckts, temps, nodes, corner_index, 
                   f"alter vb dc = {nodes[k]['vb']:.6f}", f"alter vr dc = {nodes[k]['vref']:.6f}", sweep,
                   f"wrdata mirror_{k}.txt i(va) i(vb) i(vr) i(vamp) i(vdac) {probe}", "destroy all"]
         if k == corner_index:
-            steps += shift_lines(device, "dvt", DELTA_VT)
-            steps += [sweep, f"wrdata mirror_shift_{k}.txt i(vb)", "destroy all"]
-            steps += shift_lines(device, "dvt", 0.0)
-    runs.run(runs.fill("mirror", {"header": header, "netlist": cells, "steps": "\n".join(steps)}),
+            steps += with_shift(device, "dvt", [sweep, f"wrdata mirror_shift_{k}.txt i(vb)", "destroy all"])
+    runs.run_ngspice(runs.fill("mirror", {"header": header, "netlist": cells, "steps": "\n".join(steps)}),
              "mirror", folder)
 
     count = int(round((vdd - 0.5) / GATE_STEP))
@@ -253,11 +255,10 @@ def simulate_amp(folder, header, cells, subckts, temps, points, corner_index):
                       f"print vos_{k}_{code} fp_{k}_{code} fn_{k}_{code}", "destroy all"]
     steps += bias_lines(points[corner_index], temps[corner_index]) + [f"alter vcode dc = {core.MIDSCALE}"]
     for j, device in enumerate(devices):
-        steps += shift_lines([device], "dvt", DELTA_VT, first=j)
-        steps += ["op", f"let sens_{j} = v(inp) - v(inn)", f"print sens_{j}", "destroy all"]
-        steps += shift_lines([device], "dvt", 0.0, first=j)
+        steps += with_shift([device], "dvt", ["op", f"let sens_{j} = v(inp) - v(inn)", f"print sens_{j}", "destroy all"],
+                           first=j)
     values = {"header": header, "netlist": cells, "error_amp": runs.ERROR_AMP, "steps": "\n".join(steps)}
-    printed = runs.read_printed(runs.run(runs.fill("amp", values), "amp", folder), r"(?:vos|fp|fn|sens)_[\d_]+")
+    printed = runs.read_printed(runs.run_ngspice(runs.fill("amp", values), "amp", folder), r"(?:vos|fp|fn|sens)_[\d_]+")
 
     data = {"codes": list(AMP_CODES), "offsets": [], "folds": []}
     for k in range(len(temps)):
@@ -279,7 +280,7 @@ def simulate_trim(folder, header, cells, temps, points, amp):
         steps += [f"option temp={temp:g}", f"alter idac dc = {points[k]['dac']:.6e}",
                   f"alter vfp dc = {fp:.6f}", f"alter vfn dc = {fn:.6f}", f"dc vcode 0 {last} 1",
                   "let moved = i(vfp) - i(vfn)", f"wrdata trim_{k}.txt moved", "destroy all"]
-    runs.run(runs.fill("trim", {"header": header, "netlist": cells, "steps": "\n".join(steps)}), "trim", folder)
+    runs.run_ngspice(runs.fill("trim", {"header": header, "netlist": cells, "steps": "\n".join(steps)}), "trim", folder)
     moved = []
     for k in range(len(temps)):
         table = runs.read_table(os.path.join(folder, f"trim_{k}.txt"), 2, len(core.CODES))
