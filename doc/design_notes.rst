@@ -711,6 +711,18 @@ sweep deck every point lies on the curve at tt and ss_cold (sweep decks of
 --samples 0`` run again by hand with those options), and the tt figure fell
 from 25.0 to about 18.6 ppm/C.
 
+6.6 The logic fault read as a crash
+-----------------------------------
+
+The logic testbench ends with $fatal when it counts a failure, so that
+``make logic-test`` fails. Under the planted fault of the search logic the
+sign-off bench therefore exited with 1 before any figure was judged, and
+signoff reported that no item of row logic_bench went from pass to fail. The
+sign-off bench now runs the testbench with +figures_only, which ends the run
+normally after the counts are printed, and row logic_bench reads 26 failures
+under the fault. ``make logic-test`` still runs without the argument and fails
+on any count.
+
 7. Drawn leaves
 ===============
 

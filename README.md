@@ -37,7 +37,36 @@ calibration logic `rtl/cal_sar.sv` is synthesised to sky130_fd_sc_hd cells,
 and every whole-circuit testbench simulates that netlist at transistor level,
 so the logic's current is part of the supply current.
 
-## 2. Datasheet
+## 2. Results
+
+The table gives the main figures. Transistor figures come from `signoff run
+signoff/dasrefcal.toml` of this release, on the extracted core: dt_pair,
+r_ratio and in_pair are their netlists extracted from the Magic layout, and
+the other leaves are xschem schematics with the logic in kit cells, all in
+ngspice. Model figures come from the model testbench of the same run, whose
+parameters are fitted to block simulations at each corner. Ranges over
+mismatch samples are given where a row has them.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| VREF after calibration, 10 and 100 us ramps (V) | 0.585 to 0.715 | 0.6489 | 0.6465 to 0.6467 | 0.6529 | extracted core |
+| VREF at code 100000, before calibration (mV) | | 652.2 | 649.3 | 656.9 | model |
+| Model against transistors (mV) | 2 or less | 0.069 | 0.012 | 0.084 | model and extracted core |
+| VREF sigma before calibration (mV) | | 3.83 | 3.79 | 3.88 | model |
+| VREF sigma after calibration (mV) | 3 or less | 1.51 (30 samples) | | | extracted core |
+| VREF sigma after calibration (mV) | | 1.75 | 1.76 | 1.77 | model |
+| Temperature coefficient, box, -20 to 85 C (ppm/C) | 80, stretch 40 | 18.8 | 36.3 | 26.5 | extracted core |
+| Temperature coefficient, 8 samples (ppm/C) | 80 | 16.4 to 28.3 | | | extracted core |
+| Calibration done after the ramp end (us) | 50 | 37.5 | 37.5 | 37.5 | extracted core |
+| Start-up within 1% after the ramp end, 4 samples (us) | 20 | 0 to 2.8 | 12.2 to 13.5 | 7.8 to 8.9 | extracted core |
+| Supply current after calibration (uA) | 40 | 22.4 | 19.9 | 26.2 | extracted core |
+| Phase margin, 10 samples (deg) | 45 | 99.1 to 99.8 | 103.1 to 104.2 | 95.3 to 95.7 | extracted core |
+| Supply rejection at 1 kHz, 10 samples (dB) | 40 | 56.4 to 71.1 | 55.0 to 61.9 | 58.9 to 73.9 | extracted core |
+| Input offset left after calibration, 5 samples (mV) | -0.7 to 0.7 | -0.41 to -0.08 | -0.57 to -0.23 | -0.57 to -0.10 | extracted core |
+| Output noise, 0.1 Hz to 1 MHz (uV rms, estimate from .noise) | | 173 | 160 | 186 | extracted core |
+| Logic: routing violations, setup and hold slack (ns) | 0, 0 or more | 0, 297.6, 0.113 | | | OpenROAD flow, slow and fast Liberty |
+
+## 3. Datasheet
 
 The datasheet, `doc/datasheet.rst`, gives the ports, the operating conditions
 and every result: the reference before and after calibration, its sigma, the
@@ -46,7 +75,7 @@ supply rejection, loop stability, output noise, area and the limits of use.
 Each figure there names the run that made it and whether it comes from the
 model, the schematic or the extracted core.
 
-## 3. Building and testing
+## 4. Building and testing
 
 The following tools are required: ngspice, xschem, Magic, Netgen, KLayout,
 Yosys (with read_slang), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts
@@ -113,7 +142,7 @@ the project. Each must fail its check while the clean copy passes.
 | `dt_pair_open_sources.patch` | one DT2 source track left out of the layout script | LVS of dt_pair |
 | `sar_bit_not_cleared.patch` | a trial bit of the search never cleared | row logic_bench |
 
-## 4. Documents
+## 5. Documents
 
 - `doc/datasheet.rst`: the datasheet.
 - `doc/design_review.rst`: review findings of the plan and the run that covers each.
