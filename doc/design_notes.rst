@@ -1132,6 +1132,5 @@ tt:
   the tight truncation error.
 
 CI time therefore stays over the aim. In the clean ``.ci/run`` of the
-release, with an empty HOME, the whole run took 33.9 minutes of wall time and
-248 CPU minutes, 31 minutes of it in ``signoff run signoff/dasrefcal.toml``,
-and it is listed in signoff/pending with that figure.
+release, with an empty HOME, the whole run took 32.1 minutes of wall time and
+234 CPU minutes, and it is listed in signoff/pending with that figure.

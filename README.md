@@ -123,10 +123,9 @@ kit flops and the latch decisions need (design notes 3.1 and 9).
 | flow (OpenROAD, calibration logic) | 1.6 min |
 
 A whole `.ci/run` on a clean clone with an empty HOME (`time .ci/run`) took
-33.9 minutes of wall time and 248 minutes of CPU time (246.0 user, 2.5
+32.1 minutes of wall time and 234 minutes of CPU time (231.1 user, 2.5
 system) on the eight cores with nothing else running, and ended with
-`SIGNOFF PASS` on every configuration. Of that, `signoff run
-signoff/dasrefcal.toml` took 31 minutes. It runs 46 ramp, 18 startup and 11
+`SIGNOFF PASS` on every configuration, the locked limits compared. It runs 46 ramp, 18 startup and 11
 tc transients, 66 loop and psrr runs, the model at three corners and the
 OpenROAD flow, besides the leaf configurations. CI aims at 30 minutes, so the
 time is listed in `signoff/pending`, and design notes section 9 gives its
