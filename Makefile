@@ -5,8 +5,14 @@
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PYTHON     ?= python3
 BUILD      := build
+
+# Every Python of the build, the tests and the command benches is the one of
+# the project's virtual environment, first on PATH, so a distribution's
+# externally managed python3 is never installed into.
+VENV       := $(BUILD)/venv
+PYTHON     := $(abspath $(VENV))/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 LEAVES     := dt_pair r_ratio core_mirror in_pair fc_stage trim_dac startup sa_latch cal_switch
 LEAF_SPICE := $(LEAVES:%=$(BUILD)/xschem/%.spice)
@@ -15,9 +21,21 @@ DRAWN      := dt_pair r_ratio in_pair
 DRAWN_GDS  := $(DRAWN:%=$(BUILD)/layout/%.gds)
 DRAWN_PNG  := $(DRAWN:%=doc/layout_%.png)
 
-.PHONY: all netlists layout plots logic logic-test run crossings test pytest signoff clean
+.PHONY: all venv netlists layout plots logic logic-test run crossings test pytest signoff clean
 
-all: netlists layout logic
+all: venv netlists layout logic
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -30,6 +48,18 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
 	@test -s $@
+
+# Pictures of two sheets for the datasheet, from the SVG that xschem writes
+# headless, in the light colour scheme
+SHEET_PNG := doc/schematic_core_mirror.png doc/schematic_fc_stage.png
+
+.PHONY: schematic-plots
+schematic-plots: $(SHEET_PNG)
+
+doc/schematic_%.png: xschem/%.sch
+	@mkdir -p $(BUILD)/svg $${HOME:-/tmp}/.xschem
+	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' --svg --plotfile $(abspath $(BUILD)/svg/$*.svg) $<
+	rsvg-convert -b white -w 2000 $(BUILD)/svg/$*.svg | convert - -trim -bordercolor white -border 10 -resize 1400x -strip PNG8:$@
 
 # ----------------------------------------------------------------------------
 # Drawn leaves from Magic
@@ -47,8 +77,9 @@ $(DRAWN_GDS) &: layout/core.tcl
 
 plots: $(DRAWN_PNG)
 
+# The klayout module lives in the design machine's own Python.
 doc/layout_%.png: $(BUILD)/layout/%.gds scripts/layout_png.py
-	$(PYTHON) scripts/layout_png.py $< $@
+	$(or $(PYTHON_EXE),python3) scripts/layout_png.py $< $@
 
 # ----------------------------------------------------------------------------
 # One whole-circuit run at typical
@@ -111,7 +142,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: all pytest logic-test signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
@@ -126,7 +157,7 @@ signoff: all
 
 logic: $(BUILD)/logic/cal_sar.spice
 
-$(BUILD)/logic/cal_sar.spice: rtl/cal_sar.sv scripts/synth_logic.py
+$(BUILD)/logic/cal_sar.spice: rtl/cal_sar.sv scripts/synth_logic.py | venv
 	TMPDIR=/tmp $(PYTHON) scripts/synth_logic.py --out $(BUILD)/logic
 
 # Icarus testbench of the RTL around a model of the amplifier and DAC

@@ -247,3 +247,38 @@ run that now covers it.
        unit. The model takes the drawn mirror ratios from the netlist and
        agrees with the transistors within 0.1 mV.
      - Row model at every corner
+   * - W4
+     - VREF is R3 times the output branch current, outside the loop, so its
+       output resistance is about R3: a DC load of 1 uA moves it by about
+       170 mV, and a switched-capacitor load recovers with R3 times its
+       capacitance. The datasheet did not say so.
+     - low
+     - The datasheet states the output resistance, the allowed load and that
+       a buffer follows (sections 2 and 4.5). The psrr testbench prints the
+       output resistance at 1 kHz and the line regulation at DC.
+     - Rows rout and line_regulation, 10 samples at every corner
+   * - W5
+     - A clean clone with only the distribution's python3 on PATH stopped at
+       once: pip refused to install into the externally managed interpreter.
+     - medium
+     - .ci/run and make build a virtual environment in build/venv; make, the
+       tests and the command benches use its interpreter.
+     - Clean-clone .ci/run with the system's python3 alone on PATH and an
+       empty HOME
+   * - W6
+     - No leaf had a wire: every pin was a net label, and seven of the nine
+       leaves were typed out by two scripts that placed hundreds of copies on
+       a grid, so no mirror, cascode or pair could be seen.
+     - medium
+     - Every leaf redrawn in xschem with wires, arrays as vector instances,
+       the reason for each size beside its device; the two writer scripts
+       removed, and the resistor fault patches the schematic.
+     - netgen comparison of each redrawn leaf against the earlier netlist,
+       device properties included (design notes 10)
+   * - W7
+     - ``make run`` wrote a plot titled schematic while its run simulated the
+       extracted dt_pair, r_ratio and in_pair.
+     - low
+     - The plot takes the corner from the run's deck and the netlist of each
+       leaf from the run's cells, as the datasheet plots do.
+     - Tests of the run banner and of the leaf sources (tests/test_plots.py)

@@ -228,10 +228,11 @@ def amp_devices(subckts):
     """Kit MOS devices of the input pair and folded-cascode stage, by ngspice path.
 
     The trim DAC is left out: at code 100000 its mismatch moves the offset by
-    a share of one unit current.
+    a share of one unit current. So are tied-off dummies, which carry none.
     """
     devices = netlist.kit_devices(subckts, "error_amp", "xamp")
-    return [(path, inst) for path, inst in devices if not path.startswith("xamp.xdac.")]
+    return [(path, inst) for path, inst in devices
+            if not path.startswith("xamp.xdac.") and len(set(inst.nodes[:3])) > 1]
 
 
 def bias_lines(point, temp):

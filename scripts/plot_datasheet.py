@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from plot_ramp import read_wave  # noqa: E402
+from plot_ramp import leaf_sources, read_wave, source_note  # noqa: E402
 from tc_bench import T_CAL, box_tc_ppm, read_sweep, read_values  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -41,33 +41,6 @@ def run_folder(out, bench, corner, at=None):
 def read_log(folder, name):
     with open(os.path.join(folder, name)) as handle:
         return handle.read()
-
-
-def leaf_sources(cells_path):
-    """Leaf name and 'extracted' or 'schematic', from the banners of a run's cells.spice."""
-    with open(cells_path) as handle:
-        text = handle.read()
-    sources = {}
-    for name, extracted in re.findall(r"(?m)^\* (\w+)(, extracted by Magic)?\s*$", text):
-        if name.startswith("sky130_"):
-            continue
-        sources[name] = "extracted" if extracted else "schematic"
-    if not sources:
-        raise ValueError(f"{cells_path} names no cells")
-    return sources
-
-
-def source_note(folders):
-    """Which leaves a set of runs simulated from their layout, for a caption."""
-    found = [leaf_sources(os.path.join(folder, "cells.spice")) for folder in folders]
-    if any(sources != found[0] for sources in found[1:]):
-        raise ValueError("the runs do not simulate the same netlists")
-    extracted = [name for name, kind in found[0].items() if kind == "extracted"]
-    if not extracted:
-        return "schematic"
-    if len(extracted) == len(found[0]):
-        return "extracted layout"
-    return f"extracted core ({', '.join(extracted)} extracted, others schematic)"
 
 
 def corner_labels():

@@ -5,6 +5,7 @@
 
 import glob
 import os
+import re
 import sys
 
 import matplotlib
@@ -13,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PLOT = os.path.join(ROOT, "build", "run", "ramp_tt.png")
+PLOTS = os.path.join(ROOT, "build", "run")
 
 
 def read_wave(path):
@@ -24,15 +25,55 @@ def read_wave(path):
     return data[:, 0] * 1e6, data[:, 1], data[:, 3], data[:, 5], data[:, 7]
 
 
+def leaf_sources(cells_path):
+    """Leaf name and 'extracted' or 'schematic', from the banners of a run's cells.spice."""
+    with open(cells_path) as handle:
+        text = handle.read()
+    sources = {}
+    for name, extracted in re.findall(r"(?m)^\* (\w+)(, extracted by Magic)?\s*$", text):
+        if name.startswith("sky130_"):
+            continue
+        sources[name] = "extracted" if extracted else "schematic"
+    if not sources:
+        raise ValueError(f"{cells_path} names no cells")
+    return sources
+
+
+def source_note(folders):
+    """Which leaves a set of runs simulated from their layout, for a caption."""
+    found = [leaf_sources(os.path.join(folder, "cells.spice")) for folder in folders]
+    if any(sources != found[0] for sources in found[1:]):
+        raise ValueError("the runs do not simulate the same netlists")
+    extracted = [name for name, kind in found[0].items() if kind == "extracted"]
+    if not extracted:
+        return "schematic"
+    if len(extracted) == len(found[0]):
+        return "extracted layout"
+    return f"extracted core ({', '.join(extracted)} extracted, others schematic)"
+
+
+def run_conditions(folder):
+    """Corner, supply and temperature from the banner of a run's run.sp."""
+    with open(os.path.join(folder, "run.sp")) as handle:
+        banner = handle.readline()
+    match = re.fullmatch(r"\* run at (\w+), ([\d.]+) V, (-?[\d.]+) C\s*", banner)
+    if not match:
+        raise ValueError(f"{folder}/run.sp does not start with the run banner")
+    return match.group(1), float(match.group(2)), float(match.group(3))
+
+
 def main():
     waves = glob.glob(os.path.join(ROOT, "build", "signoff", "**", "ramp_wave.txt"), recursive=True)
     if not waves:
         print("no ramp_wave.txt under build/signoff: run the ramp testbench first", file=sys.stderr)
         return 1
     path = max(waves, key=os.path.getmtime)
+    folder = os.path.dirname(path)
     try:
         time_us, vref, done, cal, vdd = read_wave(path)
-    except ValueError as error:
+        corner, supply, temp = run_conditions(folder)
+        note = source_note([folder])
+    except (OSError, ValueError) as error:
         print(error, file=sys.stderr)
         return 1
 
@@ -48,11 +89,12 @@ def main():
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="center right")
     bottom.grid(True)
-    top.set_title("Power-up and calibration at tt (schematic)")
-    os.makedirs(os.path.dirname(PLOT), exist_ok=True)
+    top.set_title(f"Power-up and calibration at {corner}, {supply:g} V, {temp:g} C ({note})", fontsize=9)
+    plot = os.path.join(PLOTS, f"ramp_{corner}.png")
+    os.makedirs(PLOTS, exist_ok=True)
     figure.tight_layout()
-    figure.savefig(PLOT, dpi=80)
-    print(f"waveforms of {os.path.relpath(path, ROOT)} plotted in {os.path.relpath(PLOT, ROOT)}")
+    figure.savefig(plot, dpi=80)
+    print(f"waveforms of {os.path.relpath(path, ROOT)} plotted in {os.path.relpath(plot, ROOT)}")
     return 0
 
 

@@ -134,3 +134,16 @@ def test_psrr_of_a_divider(tmp_path):
         "rtop vdd vref 99k", "rbottom vref vss 1k", ".ends"])
     log = run_deck(with_stand_in("psrr.sp", stand_in), str(tmp_path))
     assert value(log, "psrr_db") == pytest.approx(40.0, abs=0.1)
+    assert value(log, "rout_kohm") == pytest.approx(0.990, rel=0.01)
+    assert value(log, "line_reg_mv_v") == pytest.approx(10.0, rel=0.01)
+    assert value(log, "line_dev_mv") == pytest.approx(3.6, rel=0.01)
+
+
+def test_line_regulation_keeps_its_sign(tmp_path):
+    stand_in = "\n".join([
+        ".subckt dasrefcal_analog vdd vss vref vg_amp vg cal rz strobe t0 t1 t2 t3 t4 t5 q core_ok",
+        "eout ideal vss vol='0.668 - 0.01*v(vdd, vss)'", "rout ideal vref 20k", ".ends"])
+    log = run_deck(with_stand_in("psrr.sp", stand_in), str(tmp_path))
+    assert value(log, "rout_kohm") == pytest.approx(20.0, rel=0.01)
+    assert value(log, "line_reg_mv_v") == pytest.approx(-10.0, rel=0.01)
+    assert value(log, "line_dev_mv") == pytest.approx(3.6, rel=0.01)

@@ -217,6 +217,23 @@ def test_netlist_devices_and_areas():
     assert devices[2][1].area == pytest.approx(14 * 11.2)
 
 
+def test_amp_devices_leave_out_the_dac_and_tied_off_dummies():
+    subckts = netlist.parse_subckts("\n".join([
+        ".subckt in_pair inp inn fp fn tail vss",
+        "x0 fp inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=5",
+        "xmd[1] vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=1",
+        "x1 fn inn tail vss sky130_fd_pr__nfet_01v8 w=10 l=5",
+        ".ends",
+        ".subckt trim_dac ib fp fn vss",
+        "xmu fn ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=20",
+        ".ends",
+        ".subckt error_amp inp inn fp fn tail ib vss",
+        "xpair inp inn fp fn tail vss in_pair",
+        "xdac ib fp fn vss trim_dac",
+        ".ends"]))
+    assert [path for path, _ in fits.amp_devices(subckts)] == ["xamp.xpair.x0", "xamp.xpair.x1"]
+
+
 def test_threshold_sigma_from_gate_area():
     subckts = netlist.read_subckts(os.path.join(CASES, "leaves.spice"))
     coefficients = {"sw_mm_vth0_sky130_fd_pr__nfet_01v8": 3.356e-3, "mismatch_factor": 1.0}

@@ -13,6 +13,7 @@ from test_bench_measures import with_stand_in
 
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import plot_datasheet  # noqa: E402
+import plot_ramp  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CELLS = "\n".join([
@@ -60,6 +61,19 @@ def test_runs_on_other_netlists_fail(tmp_path):
     write(str(tmp_path / "ff_hot" / "cells.spice"), CELLS.replace("r_ratio, extracted by Magic", "r_ratio"))
     with pytest.raises(ValueError):
         plot_datasheet.source_note([str(tmp_path / "tt"), str(tmp_path / "ff_hot")])
+
+
+def test_run_conditions_from_the_banner(tmp_path):
+    write(str(tmp_path / "run.sp"), "* run at ss_cold, 1.62 V, -20 C\n.temp -20\n")
+    assert plot_ramp.run_conditions(str(tmp_path)) == ("ss_cold", 1.62, -20.0)
+
+
+def test_run_conditions_of_a_garbled_banner_fail(tmp_path):
+    write(str(tmp_path / "run.sp"), "* ramp testbench\n")
+    with pytest.raises(ValueError):
+        plot_ramp.run_conditions(str(tmp_path))
+    with pytest.raises(FileNotFoundError):
+        plot_ramp.run_conditions(str(tmp_path / "none"))
 
 
 def test_missing_corner_fails(tmp_path):

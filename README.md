@@ -78,30 +78,42 @@ model, the schematic or the extracted core.
 ## 4. Building and testing
 
 The following tools are required: ngspice, xschem, Magic, Netgen, KLayout,
-Yosys (with read_slang), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts
-under `FLOW_HOME`, Python 3 with numpy, matplotlib and pytest, the SKY130 PDK
-under `PDK_ROOT`, and `signoff`, the sign-off command of the design
-environment. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`.
+Yosys (with read_slang), Icarus Verilog, ImageMagick, OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with its venv module, the
+SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command of the design
+environment. `make` installs numpy, matplotlib and pytest from
+`requirements.txt` into a virtual environment in `build/venv`, and the
+Makefile, the tests and the model and tc testbenches run that interpreter, so
+a distribution's externally managed python3 is never installed into. Only a
+`signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending`.
 
 | Command | Action |
 |---|---|
-| `make` | netlists the xschem leaves, draws the core leaves in Magic and synthesises the calibration logic |
+| `make` | builds `build/venv`, netlists the xschem leaves, draws the core leaves in Magic and synthesises the calibration logic |
+| `make schematic-plots` | writes the schematic pictures `doc/schematic_core_mirror.png` and `doc/schematic_fc_stage.png` from xschem's SVG |
 | `make plots` | writes the layout pictures `doc/layout_*.png` |
 | `make flow` | takes the calibration logic through the stock OpenROAD flow (`flow/`) into `build/flow` |
 | `make datasheet-plots CORES=2` | runs tc, psrr and ramp at the three corners and writes `doc/vref_temp.png`, `doc/psrr.png` and `doc/ramp_corners.png` |
 | `make model-mc` | fits the model at tt and writes a Monte Carlo of 5000 parts, `doc/vref_hist.png` |
 | `make model-trim CORES=2` | fits the model at the three corners and writes the 64-code trim characteristic, `doc/trim_codes.png` |
 | `make crossings` | runs the shortest testbenches at the two crossings (`sweeps/crossings.toml`), outside CI |
-| `make run` | runs the ramp testbench once at typical and plots VREF, cal and done to `build/run/ramp_tt.png` |
+| `make run` | runs the ramp testbench once at typical and plots VREF, cal and done to `build/run/ramp_tt.png`, titled with the corner and the netlists of that run |
 | `make test` | Python tests, the Icarus testbench of the logic, then `signoff run` on every configuration in `signoff/` |
 | `.ci/run` | installs what is missing, prints `signoff/pending`, and calls `make test` |
 
-The schematics of the amplifier and core leaves are typed out by
-`scripts/amp_schematics.py` and `scripts/core_schematics.py`, and the
-DTMOST unit and resistor ratios come from `scripts/dt_char.py`, which runs
-`benches/blocks/dt_char.sp` and writes `doc/dt_unit.png`.
+Every leaf is an xschem schematic drawn with wires, supplies at the top and
+bottom, with the reason for each size written beside its device. Regular
+arrays are vector instances (for example `R2A[40:1]`, a series chain joined
+by bus labels), so a sheet shows the circuit and not its copies. A sheet opens
+with the kit's settings:
+
+```
+xschem --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc xschem/core_mirror.sch
+```
+
+The DTMOST unit and resistor ratios come from `scripts/dt_char.py`, which
+runs `benches/blocks/dt_char.sp` and writes `doc/dt_unit.png`.
 
 The time of one run of each testbench, with one ngspice thread and the drawn
 core extracted, is given below. It is the median time from deck to last file
