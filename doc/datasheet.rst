@@ -84,6 +84,21 @@ The table lists the blocks.
    * - cal_sar
      - SystemVerilog search and code register, sky130_fd_sc_hd cells
 
+Every leaf is an xschem schematic under ``xschem/``. The two sheets below
+are pictured from the SVG that xschem writes (``make schematic-plots``).
+
+.. figure:: schematic_core_mirror.png
+
+   core_mirror: the degenerated copies MP1, MP2 and MP3 on VG with
+   the output cascode MC3 and its bias stack, RZ and CH from VG to VDD, and
+   the four bias copies below.
+
+.. figure:: schematic_fc_stage.png
+
+   fc_stage: the bias from ib on the left, the folding sources
+   MPF1 and MPF2 over their cascodes, and the wide-swing NMOS mirror at the
+   bottom.
+
 The DTMOST unit was chosen from a characterization of five geometries at 16
 temperatures (``scripts/dt_char.py``, schematic units with the junctions of
 the layout).
@@ -108,7 +123,8 @@ The top cell has the following ports.
      - 1.62 to 1.98 V, one supply for analog and logic
    * - vref
      - output
-     - 0.65 V, for a 2 pF load and no DC load
+     - 0.65 V from R3, output resistance about 163 kohm at tt (section
+       4.5); drives the gates of a reference buffer, 2 pF, no DC load
    * - clk
      - input
      - 1 MHz, CMOS levels, must run until done is asserted
@@ -380,11 +396,12 @@ the preset code until the search begins.
    Power-up and calibration at the three corners after a 10 us supply ramp
    (extracted core, ``make datasheet-plots``).
 
-4.5 Supply rejection and loop stability
----------------------------------------
+4.5 Supply rejection, output resistance and loop stability
+----------------------------------------------------------
 
 The loop is broken at VG with the hold capacitor and the 2 pF load kept,
-code 100000 held by kit tie cells. Supply rejection is taken from VDD to VREF.
+code 100000 held by kit tie cells. Supply rejection is taken from VDD to VREF,
+with the loop closed and the same code held.
 
 .. list-table::
    :header-rows: 1
@@ -424,10 +441,48 @@ code 100000 held by kit tie cells. Supply rejection is taken from VDD to VREF.
      - 55.0 to 61.9
      - 58.9 to 73.9
      - 40
+   * - Line regulation, 1.62 to 1.98 V at DC (mV/V)
+     - -0.97
+     - -1.14
+     - -0.63
+     - -5 to 5
+   * - Line regulation, 10 samples (mV/V)
+     - -1.50 to -0.23
+     - -1.78 to -0.27
+     - -1.08 to -0.002
+     - -5 to 5
+   * - Output resistance at 1 kHz (kohm)
+     - 162.6
+     - 180.2
+     - 144.0
+     - 200
+   * - Output resistance at 1 kHz, 10 samples (kohm)
+     - 162.5 to 162.8
+     - 180.1 to 180.4
+     - 143.9 to 144.2
+     - 200
 
 All figures come from the extracted core. Above the loop's unity-gain
 frequency the rejection falls, and it reaches its lowest, about 24 dB, near
 0.8 MHz.
+
+VREF is the output branch current times R3, outside the loop, so the output
+resistance is that of R3 and the trim of the absolute value, not of an
+amplifier. The psrr testbench takes it at 1 kHz from an AC current into vref,
+and the line regulation from a DC sweep of VDD from 1.62 to 1.98 V, both
+with the code held. The limits of both rows are the design's own: 200 kohm
+for the output resistance, and 5 mV/V, which moves VREF by 1.8 mV over the
+supply range, about one sigma after calibration.
+
+vref must therefore drive a buffer, or the gates of the reference buffers of
+the column converters, and no DC current. A DC load of 1 nA moves VREF by
+about 0.16 mV at tt and one of 1 uA by about 160 mV. Every row is signed off
+with 2 pF on vref. A larger capacitance leaves the loop as it is, because
+vref lies outside it, but slows the settling of VREF after the search with a
+time constant of R3 times the load (0.33 us with 2 pF at tt), and done rises
+about 31 us after the preset is released, so the load must keep that time
+constant well under 9 us. A switched-capacitor load on vref recovers with
+the same time constant.
 
 .. figure:: psrr.png
 
@@ -551,5 +606,7 @@ so the area of the whole IP is not given.
 - Supply rejection is given at 1 kHz. It falls below 40 dB above about
   200 kHz (section 4.5).
 - VREF overshoots to about 1.15 V during the supply ramp (section 4.4).
-- vref takes no DC load. The testbenches load it with 2 pF.
+- vref takes no DC load and must be followed by a buffer. Its output
+  resistance is about R3, 144 to 180 kohm over the corners (section 4.5).
+  The testbenches load it with 2 pF.
 - Output noise is an estimate from .noise (section 4.6).

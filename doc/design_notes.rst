@@ -1134,3 +1134,108 @@ tt:
 CI time therefore stays over the aim. In the clean ``.ci/run`` of the
 release, with an empty HOME, the whole run took 32.1 minutes of wall time and
 234 CPU minutes, and it is listed in signoff/pending with that figure.
+
+10. Redrawn schematics
+======================
+
+Every leaf is drawn in xschem with wires: supplies at the top and bottom,
+pairs side by side, mirrors facing, cascodes stacked over their devices, ports
+where a net leaves the sheet, and the reason for each size beside its device.
+Regular arrays are vector instances, so r_ratio holds five instances (R1[4:1],
+R2A[40:1], R2B[40:1], R3[18:1] and the end dummies RD[4:1]) where it held 106
+symbols, and trim_dac one instance for each bit's units. A series chain joins
+its units through bus labels (``a,r2a[39:1]`` on the top pins and
+``r2a[39:1],vss`` on the bottom ones), because a wire from a chain end to a
+port would merge the bus into one net. The sheets keep the order of the
+devices of the earlier netlists, so ngspice draws the same mismatch for every
+device, and they keep every named inner net that a testbench or the model
+probes (for example s3, d3, ncas, z, pd, pb, pc, nc and mir).
+
+10.1 Netlists compared with the earlier sheets
+----------------------------------------------
+
+Each redrawn leaf was netlisted by xschem and compared with the netlist of the
+earlier sheet by netgen (``netgen -batch lvs`` with the kit's setup file,
+schematic against schematic). The report was read for both the topology and
+the device properties. A second comparison read both netlists in order and
+checked, device by device, the model, every parameter and the port on each pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Devices
+     - netgen
+     - Property errors
+     - Device order and parameters
+   * - dt_pair
+     - 33
+     - match uniquely
+     - none
+     - same
+   * - r_ratio
+     - 106
+     - match uniquely
+     - none
+     - same
+   * - core_mirror
+     - 52 and 1 capacitor
+     - match uniquely
+     - none
+     - same
+   * - in_pair
+     - 8
+     - match uniquely
+     - none
+     - same
+   * - fc_stage
+     - 18
+     - match uniquely
+     - none
+     - same
+   * - trim_dac
+     - 88
+     - match uniquely
+     - none
+     - same
+   * - startup
+     - 35 and 1 capacitor
+     - match uniquely
+     - none
+     - same
+   * - sa_latch
+     - 23
+     - match uniquely
+     - none
+     - same
+   * - cal_switch
+     - 19
+     - match uniquely
+     - none
+     - same
+
+The drawn leaves pass their own configurations against the unchanged Magic
+layout (``signoff run signoff/dt_pair.toml``, ``r_ratio.toml`` and
+``in_pair.toml``, all SIGNOFF PASS). The model testbench at tt gave the same
+figures as before the redraw to the last printed digit (VREF error 0.0686
+mV, sigma after calibration 1.7452 mV, noise 173.43 uV), and so did the psrr
+testbench (60.103 dB), as expected with the same devices in the same order.
+
+10.2 Names with brackets
+------------------------
+
+An element of a vector instance is named with brackets, for example
+XMD[4] of the input pair's dummies, and ngspice cannot take such a name in an
+``@m...[delvto]`` vector. The model shifts the threshold of each device of
+the amplifier in turn, so it now leaves out tied-off devices, whose drain,
+gate and source share one net and which carry no current. The figures of the
+model are unchanged by this, because such devices move nothing.
+
+10.3 Pictures of the sheets
+---------------------------
+
+ImageMagick's own SVG reader stops after 400 styled elements, and the SVG
+that xschem writes of core_mirror holds 473, so ``convert`` failed with
+"vector graphics nested too deeply" and dropped most wires of the larger
+sheets. ``make schematic-plots`` renders the SVG with rsvg-convert
+(librsvg2-bin) and uses ImageMagick only to trim and reduce the picture.

@@ -128,22 +128,18 @@ def test_startup_latched_high_is_never_up(tmp_path):
     assert value(log, "up_us") == 1000
 
 
-def test_psrr_of_a_divider(tmp_path):
+# A divider and a falling source both reject the supply by 40 dB; their
+# line regulation differs in sign and their output resistance by 20 times.
+@pytest.mark.parametrize("circuit, rout_kohm, line_reg", [
+    (["rtop vdd vref 99k", "rbottom vref vss 1k"], 0.990, 10.0),
+    (["eout ideal vss vol='0.668 - 0.01*v(vdd, vss)'", "rout ideal vref 20k"], 20.0, -10.0),
+])
+def test_psrr_line_regulation_and_output_resistance(tmp_path, circuit, rout_kohm, line_reg):
     stand_in = "\n".join([
         ".subckt dasrefcal_analog vdd vss vref vg_amp vg cal rz strobe t0 t1 t2 t3 t4 t5 q core_ok",
-        "rtop vdd vref 99k", "rbottom vref vss 1k", ".ends"])
+        *circuit, ".ends"])
     log = run_deck(with_stand_in("psrr.sp", stand_in), str(tmp_path))
     assert value(log, "psrr_db") == pytest.approx(40.0, abs=0.1)
-    assert value(log, "rout_kohm") == pytest.approx(0.990, rel=0.01)
-    assert value(log, "line_reg_mv_v") == pytest.approx(10.0, rel=0.01)
-    assert value(log, "line_dev_mv") == pytest.approx(3.6, rel=0.01)
-
-
-def test_line_regulation_keeps_its_sign(tmp_path):
-    stand_in = "\n".join([
-        ".subckt dasrefcal_analog vdd vss vref vg_amp vg cal rz strobe t0 t1 t2 t3 t4 t5 q core_ok",
-        "eout ideal vss vol='0.668 - 0.01*v(vdd, vss)'", "rout ideal vref 20k", ".ends"])
-    log = run_deck(with_stand_in("psrr.sp", stand_in), str(tmp_path))
-    assert value(log, "rout_kohm") == pytest.approx(20.0, rel=0.01)
-    assert value(log, "line_reg_mv_v") == pytest.approx(-10.0, rel=0.01)
+    assert value(log, "rout_kohm") == pytest.approx(rout_kohm, rel=0.01)
+    assert value(log, "line_reg_mv_v") == pytest.approx(line_reg, rel=0.01)
     assert value(log, "line_dev_mv") == pytest.approx(3.6, rel=0.01)

@@ -62,6 +62,8 @@ mismatch samples are given where a row has them.
 | Supply current after calibration (uA) | 40 | 22.4 | 19.9 | 26.2 | extracted core |
 | Phase margin, 10 samples (deg) | 45 | 99.1 to 99.8 | 103.1 to 104.2 | 95.3 to 95.7 | extracted core |
 | Supply rejection at 1 kHz, 10 samples (dB) | 40 | 56.4 to 71.1 | 55.0 to 61.9 | 58.9 to 73.9 | extracted core |
+| Line regulation, 1.62 to 1.98 V at DC, 10 samples (mV/V) | -5 to 5 (own) | -1.50 to -0.23 | -1.78 to -0.27 | -1.08 to -0.002 | extracted core |
+| Output resistance at 1 kHz, 10 samples (kohm) | 200 (own) | 162.5 to 162.8 | 180.1 to 180.4 | 143.9 to 144.2 | extracted core |
 | Input offset left after calibration, 5 samples (mV) | -0.7 to 0.7 | -0.41 to -0.08 | -0.57 to -0.23 | -0.57 to -0.10 | extracted core |
 | Output noise, 0.1 Hz to 1 MHz (uV rms, estimate from .noise) | | 173 | 160 | 186 | extracted core |
 | Logic: routing violations, setup and hold slack (ns) | 0, 0 or more | 0, 297.6, 0.113 | | | OpenROAD flow, slow and fast Liberty |
@@ -131,7 +133,7 @@ kit flops and the latch decisions need (design notes 3.1 and 9).
 | tc (calibration transient and DC sweep) | 3.9 min |
 | model (block fits, DC and .noise runs) | 41 s |
 | loop | 4 s |
-| psrr | 4 s |
+| psrr (AC, output resistance and a DC sweep of VDD) | 12 s |
 | flow (OpenROAD, calibration logic) | 1.6 min |
 
 A whole `.ci/run` on a clean clone with an empty HOME (`time .ci/run`) took
