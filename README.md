@@ -80,7 +80,8 @@ model, the schematic or the extracted core.
 ## 4. Building and testing
 
 The following tools are required: ngspice, xschem, Magic, Netgen, KLayout,
-Yosys (with read_slang), Icarus Verilog, ImageMagick, OpenROAD with
+Yosys (with read_slang), Icarus Verilog, ImageMagick, rsvg-convert
+(librsvg2-bin, for `make schematic-plots` only), OpenROAD with
 OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with its venv module, the
 SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command of the design
 environment. `make` installs numpy, matplotlib and pytest from
