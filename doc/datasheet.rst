@@ -474,6 +474,14 @@ with the code held. The limits of both rows are the design's own: 200 kohm
 for the output resistance, and 5 mV/V, which moves VREF by 1.8 mV over the
 supply range, about one sigma after calibration.
 
+At the crossings, with the resistors at their own extremes, the output
+resistance reaches 192.0 to 192.3 kohm at ff, 85 C, 1.62 V with high
+resistors and 135.0 to 135.2 kohm at ss, -20 C, 1.98 V with low ones, and the
+line regulation stays within -1.58 to 0.05 mV/V (10 samples each, extracted
+core, ``signoff sim sweeps/crossings.toml psrr --corner ss_cold_hv,ff_hot_lv
+--samples 10``). Another draw of 10 samples at the three corners
+(``--seed 2``) gave 143.9 to 180.3 kohm and -1.72 to 0.17 mV/V.
+
 vref must therefore drive a buffer, or the gates of the reference buffers of
 the column converters, and no DC current. A DC load of 1 nA moves VREF by
 about 0.16 mV at tt and one of 1 uA by about 160 mV. Every row is signed off
@@ -607,6 +615,7 @@ so the area of the whole IP is not given.
   200 kHz (section 4.5).
 - VREF overshoots to about 1.15 V during the supply ramp (section 4.4).
 - vref takes no DC load and must be followed by a buffer. Its output
-  resistance is about R3, 144 to 180 kohm over the corners (section 4.5).
+  resistance is about R3, 144 to 180 kohm over the corners and up to
+  192 kohm at ff, 85 C, 1.62 V with high resistors (section 4.5).
   The testbenches load it with 2 pF.
 - Output noise is an estimate from .noise (section 4.6).

@@ -1252,3 +1252,30 @@ that xschem writes of core_mirror holds 473, so ``convert`` failed with
 "vector graphics nested too deeply" and dropped most wires of the larger
 sheets. ``make schematic-plots`` renders the SVG with rsvg-convert
 (librsvg2-bin) and uses ImageMagick only to trim and reduce the picture.
+
+10.4 Output resistance and line regulation on other samples
+-----------------------------------------------------------
+
+Rows rout (200 kohm at most) and line_regulation (-5 to 5 mV/V) are the
+design's own, with 10 samples at tt, ss_cold and ff_hot. Both were run once
+more on another draw and at the two crossings, on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Output resistance (kohm)
+     - Line regulation (mV/V)
+   * - ``signoff sim signoff/dasrefcal.toml psrr --corner tt,ss_cold,ff_hot
+       --samples 10 --seed 2``
+     - 143.9 to 180.3
+     - -1.72 to 0.17
+   * - ``signoff sim sweeps/crossings.toml psrr --corner
+       ss_cold_hv,ff_hot_lv --samples 10``
+     - 135.0 to 192.3
+     - -1.58 to 0.05
+
+The output resistance is R3 and moves with the resistor corner, not with
+mismatch (its sigma is under 0.1 kohm), so its least margin, 4%, is at the
+crossing ff, 85 C, 1.62 V, where the resistors are high. The crossings
+configuration now holds both rows, as it holds the locked ones.
