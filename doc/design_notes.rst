@@ -1136,9 +1136,9 @@ release, with an empty HOME, the whole run took 32.1 minutes of wall time and
 234 CPU minutes, and it is listed in signoff/pending with that figure.
 
 After the leaves were redrawn (section 10), the clean ``.ci/run`` with an
-empty HOME and only the system's python3 on PATH took 43.1 minutes of wall
-time and 323 CPU minutes, with every configuration at SIGNOFF PASS. Its
-median ramp run of 10 us took 254 s against about 210 s before, and every
+empty HOME and only the system's python3 on PATH took 45.0 minutes of wall
+time and 335 CPU minutes, with every configuration at SIGNOFF PASS. Its
+median ramp run of 10 us took 262 s against about 210 s before, and every
 other transient rose alike. The sheets hold the same devices in the same
 order, so the cost of one run should not move, and a side-by-side run showed
 that it did not: ``signoff sim signoff/dasrefcal.toml ramp --corner tt --at

@@ -127,25 +127,23 @@ kit flops and the latch decisions need (design notes 3.1 and 9).
 
 | Testbench | Time of one run |
 |---|---|
-| ramp, 10 us ramp | 4.2 min |
-| ramp, 100 us ramp | 8.0 min |
-| startup, 10 us ramp | 2.4 min |
-| startup, 100 us ramp | 5.0 min |
-| tc (calibration transient and DC sweep) | 4.9 min |
-| model (block fits, DC and .noise runs) | 34 s |
+| ramp, 10 us ramp | 4.4 min |
+| ramp, 100 us ramp | 8.3 min |
+| startup, 10 us ramp | 2.3 min |
+| startup, 100 us ramp | 4.8 min |
+| tc (calibration transient and DC sweep) | 5.2 min |
+| model (block fits, DC and .noise runs) | 37 s |
 | loop | 3 s |
-| psrr (AC, output resistance and a DC sweep of VDD) | 10 s |
+| psrr (AC, output resistance and a DC sweep of VDD) | 13 s |
 | flow (OpenROAD, calibration logic) | 1.7 min |
 
-A whole `.ci/run` on a clean clone of this release, with an empty HOME and
-only the system's python3 on PATH (`time .ci/run`), took 43.1 minutes of
-wall time and 323 CPU minutes (319.9 user, 3.2 system) on the eight cores
-with nothing else running, and ended with `SIGNOFF PASS` on every
-configuration; the times of one run above are the medians of that run. Its
-clone lay where no shared lock folder is beside it, so its lock check was
-not applicable; `signoff run signoff/dasrefcal.toml --only lock` on a clean
-clone of the same commit beside the lock compared both locked rows and
-passed. The same clean run of the earlier release took 32.1 minutes and 234
+A whole `.ci/run` on a clean clone of this release, in a new folder with the
+shared lock folder beside it, an empty HOME and only the system's python3 on
+PATH (`time bash .ci/run`), took 45.0 minutes of wall time and 335 CPU
+minutes (331.4 user, 3.2 system) on the eight cores with nothing else
+running, and ended with `SIGNOFF PASS` on every configuration, the locked
+limits compared; the times of one run above are the medians of that run.
+The same clean run of the earlier release took 32.1 minutes and 234
 CPU minutes; run side by side on this machine, one ramp testbench at tt of
 each release took the same CPU time per run, so the difference is the
 machine's pace and not the redrawn sheets (design notes section 9). It runs
