@@ -87,6 +87,14 @@ if tdone > tend
 end
 print done_err_pct
 
+* how far VREF moved over the last 5 us, so that the final value above is a
+* settled one and not a point on a slow tail
+let tlate = tstop - 5u
+meas tran late_max max vout from=$&tlate to=$&tstop
+meas tran late_min min vout from=$&tlate to=$&tstop
+let late_drift_pct = 100*(late_max - late_min)/vref
+print late_drift_pct
+
 * input offset left after the trim, as the closed loop holds it
 let branch_diff = v(xdut.xanalog.b) - v(xdut.xanalog.a)
 meas tran offset_res avg branch_diff from=$&tend to=$&tstop

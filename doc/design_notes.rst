@@ -52,15 +52,17 @@ gives a step of 0.513 mV and a range of -16.1 to +16.2 mV at ss, -20 C, a
 step of 0.643 mV at tt, 27 C, 1.8 V, and 0.796 mV at ff, 85 C, 1.98 V. The
 DAC bias copy of the core carries 1.03 uA at ss, -20 C, 1.62 V
 (benches/blocks/core_op_ss.sp, schematic), so the range in the circuit is not
-smaller than with the ideal bias. The larger step at the hot end costs little,
-because the search now leaves at most half a step of residue (4.5).
+smaller than with the ideal bias. The larger step at the hot end widens the
+residue of the search, which lies within half a step either side of zero only
+since the centring unit of 3.8.
 
 1.5 Midscale was not zero
 -------------------------
 
 Binary steering of 63 units leaves one unit of imbalance at code 100000. A
 fixed unit into fp made fn - fp equal to 2 code - 64 units. The unit was later
-removed to centre the residue of the search (4.5).
+removed (4.5), which moved the code found but did not centre the residue of
+the search (3.8).
 
 1.6 Output headroom at ff, 85 C, 1.62 V
 ---------------------------------------
@@ -431,7 +433,10 @@ code that the latch reads high, so it leaves between zero and one step of
 residue. A matched part decided 0.02 step above code 32 at tt and at ss_cold,
 so it was trimmed to code 31 with nearly a full step left (B - A = -0.51 mV at
 tt in the ramp testbench), and one step tilts VREF by 10 to 13 ppm/C. Code 100000
-now lies half a step off zero, and the matched part keeps half a step. The
+now lies half a step off zero. This moved the code that a matched part finds,
+but not the residue: a search that keeps the last code read high still leaves
+it anywhere in one step below zero, wherever the DAC's zero lies, and every
+residue of the release was negative. Section 3.8 centres it. The
 range becomes 31.5 steps each way, -18.1 to +18.2 mV at tt, 27 C and -15.3 to
 +15.4 mV at ss, -20 C (benches/blocks/amp_trim.sp run by hand at tt and ss,
 ideal 1 uA bias).

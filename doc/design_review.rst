@@ -197,9 +197,9 @@ run that now covers it.
        at tt, and reached 93 ppm/C at ss, 1.98 V, low resistors.
      - medium
      - Input pair at L = 5 um, 0.12 mV sigma of offset (design notes 7.4).
-       Then folding sources and mirror of twice the area, no midscale unit so
-       that the residue of the search is centred, and 5% more current in B
-       (design notes 4.4 and 4.5).
+       Then folding sources and mirror of twice the area, no midscale unit
+       (which did not centre the residue of the search, as finding W1 later
+       showed), and 5% more current in B (design notes 4.4 and 4.5).
      - Row tc_mismatch, 80 ppm/C or less in 8 samples at tt
    * - V4
      - Calibration and start-up at the slow and fast corners were run only

@@ -21,6 +21,7 @@ R3_UNITS   = 18
 BITS       = 6
 MIDSCALE   = 1 << (BITS - 1)
 CODES      = np.arange(1 << BITS)
+CENTRING   = 0.5      # codes, the unit on fp while cal is high
 
 MISMATCH = ("dt1", "dt2", "r1", "r2a", "r2b", "r3", "k1", "k3", "vos")
 
@@ -213,12 +214,15 @@ def search(blocks, vos_extra=0.0):
 
     The latch reads high when the open amplifier's output rises with its
     inputs shorted, which is when the offset it needs is below zero, and the
-    search keeps the last code that it reads high.
+    search keeps the last code that it reads high. One DAC unit drawn from fp
+    while cal is high is half of the current that a code moves, so every
+    decision is taken half a code low and the residue in closed loop lies
+    within half a step either side of zero.
     """
     vos_extra = np.asarray(vos_extra, dtype=float)
     code = np.zeros(vos_extra.shape, dtype=int)
     for bit in reversed(range(BITS)):
         trial = code | (1 << bit)
-        high = blocks.offset(trial) + vos_extra < 0
+        high = blocks.offset(trial - CENTRING) + vos_extra < 0
         code = np.where(high, trial, code)
     return code

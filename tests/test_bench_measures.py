@@ -23,11 +23,13 @@ def with_stand_in(bench, stand_in):
     return text
 
 
-def ramp_stand_in(done_at=45, late_step=False, load_ua=20, offset_mv=0.3, branches=True):
+def ramp_stand_in(done_at=45, late_step=False, load_ua=20, offset_mv=0.3, branches=True, creep_mv=0):
     """VREF, cal, done, code and the branch nodes as sources; a fixed load on the supply."""
     vref = "0 0 15u 0.7 40u 0.7 41u 0.652"
     if late_step:
         vref = "0 0 15u 0.7 40u 0.7 41u 0.66 48u 0.66 48.1u 0.652"
+    if creep_mv:
+        vref += f" 55u 0.652 60u {0.652 + creep_mv * 1e-3}"
     done = f"pwl(0 0 {done_at}u 0 {done_at + 0.01}u 1.8)" if done_at else "dc 0"
     return "\n".join([
         ".subckt dasrefcal vdd vss vref clk rst_n done",
@@ -100,6 +102,17 @@ def test_ramp_error_at_an_early_done(tmp_path):
 def test_ramp_error_at_a_late_step(tmp_path):
     log = run_deck(with_stand_in("ramp.sp", ramp_stand_in(late_step=True)), str(tmp_path))
     assert value(log, "done_err_pct") == pytest.approx(100 * 0.008 / 0.652, abs=0.02)
+
+
+def test_ramp_settled_final_value_has_no_drift(ramp_log):
+    assert value(ramp_log, "late_drift_pct") == pytest.approx(0.0, abs=1e-4)
+
+
+# The final value is the mean of the last 0.5 us of the creep.
+@pytest.mark.parametrize("creep_mv, drift_pct", [(1.3, 100 * 1.3 / 653.235), (-0.9, 100 * 0.9 / 651.145)])
+def test_ramp_drift_over_the_last_5_us(tmp_path, creep_mv, drift_pct):
+    log = run_deck(with_stand_in("ramp.sp", ramp_stand_in(creep_mv=creep_mv)), str(tmp_path))
+    assert value(log, "late_drift_pct") == pytest.approx(drift_pct, abs=2e-3)
 
 
 @pytest.mark.parametrize("offset_mv", [0.3, -0.45])

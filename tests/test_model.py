@@ -81,19 +81,21 @@ def test_vector_solve_matches_scalar_solves():
 # Trim search
 # ----------------------------------------------------------------------------
 
-def test_search_keeps_last_code_below_zero():
+# Decisions are taken half a code low, so the code kept leaves its residue
+# within half a step of zero, on either side.
+@pytest.mark.parametrize("zero, code", [(31.6, 32), (40.2, 40), (40.8, 41)])
+def test_search_centres_the_residue(zero, code):
     step = 0.6e-3
-    blocks = ideal_blocks(offsets=step * (core.CODES - 31.6))
-    assert int(core.search(blocks)) == 31
-    blocks = ideal_blocks(offsets=step * (core.CODES - 40.2))
-    assert int(core.search(blocks)) == 40
+    blocks = ideal_blocks(offsets=step * (core.CODES - zero))
+    assert int(core.search(blocks)) == code
+    assert abs(float(blocks.offset(code))) <= step / 2
 
 
 def test_search_follows_each_part_offset():
     step = 0.6e-3
     blocks = ideal_blocks(offsets=step * (core.CODES - 31.6))
     codes = core.search(blocks, np.array([0.0, 5 * step, -5 * step]))
-    assert list(codes) == [31, 26, 36]
+    assert list(codes) == [32, 27, 37]
 
 
 def test_search_saturates_at_both_ends():

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Binary trim DAC, six bits steered between fn and fp} -40 -760 0 0 0.4 0.4 {}
+T {Binary trim DAC, six bits steered between fn and fp, and the centring unit of the search} -40 -760 0 0 0.4 0.4 {}
 C {iopin.sym} -40 -600 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -40 180 0 1 {name=p2 lab=vss}
 C {iopin.sym} -40 -30 0 1 {name=p3 lab=ib}
@@ -16,6 +16,7 @@ C {iopin.sym} 2740 -380 0 0 {name=p8 lab=t4}
 C {iopin.sym} 3300 -380 0 0 {name=p9 lab=t5}
 C {iopin.sym} 3720 -520 0 0 {name=p10 lab=fp}
 C {iopin.sym} 3720 -480 0 0 {name=p11 lab=fn}
+C {iopin.sym} 3860 -380 0 0 {name=p12 lab=cal}
 C {sky130_fd_pr/nfet_01v8.sym} 100 60 0 0 {name=MNB L=5 W=70 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 660 60 0 0 {name=MU1 L=20 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 420 -240 0 1 {name=MSN0 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -47,6 +48,13 @@ C {sky130_fd_pr/nfet_01v8.sym} 3220 -240 0 1 {name=MSN5 L=0.5 W=1 nf=1 mult=1 mo
 C {sky130_fd_pr/nfet_01v8.sym} 3500 -240 0 0 {name=MSP5 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3340 -180 0 0 {name=MIN5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3340 -300 0 0 {name=MIP5 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4020 60 0 0 {name=MUC L=20 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3780 -240 0 1 {name=MSC L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4060 -240 0 0 {name=MSD L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -180 0 0 {name=MINC L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 -300 0 0 {name=MIPC L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 4000 -240 0 0 {name=l13 lab=calb}
+C {lab_wire.sym} 4000 -100 0 0 {name=l14 lab=sc}
 C {lab_wire.sym} 640 -240 0 0 {name=l1 lab=tb0}
 C {lab_wire.sym} 640 -100 0 0 {name=l2 lab=s0}
 C {lab_wire.sym} 1200 -240 0 0 {name=l3 lab=tb1}
@@ -93,6 +101,14 @@ T {bit 5, 32 units} 3490 100 0 0 0.2 0.2 {}
 T {to fn when set} 3110 -360 0 0 0.2 0.2 {}
 T {to fp when clear} 3530 -360 0 0 0.2 0.2 {}
 T {complement} 3370 -380 0 0 0.2 0.2 {}
+T {centring unit, one unit
+from the same copy} 4070 100 0 0 0.2 0.2 {}
+T {into fp while cal is high,
+so every decision moves
+by half a step} 3610 -420 0 0 0.2 0.2 {}
+T {to vdd while cal is low,
+the unit never stops} 4110 -360 0 0 0.2 0.2 {}
+T {complement} 3930 -380 0 0 0.2 0.2 {}
 N -40 -600 560 -600 {}
 N 560 -600 1120 -600 {}
 N 1120 -600 1680 -600 {}
@@ -307,3 +323,37 @@ N 3480 60 3480 90 {}
 N 3480 90 3480 180 {}
 N 3520 -240 3660 -240 {}
 N 3660 -240 3660 180 {}
+N 3360 -600 3920 -600 {}
+N 3920 -600 4080 -600 {}
+N 3660 180 3920 180 {}
+N 3920 180 4040 180 {}
+N 4040 180 4220 180 {}
+N 3400 -30 3960 -30 {}
+N 3720 -520 3760 -520 {}
+N 3660 -240 3760 -240 {}
+N 3760 -270 3760 -520 {}
+N 3760 -210 3760 -100 {}
+N 3800 -240 3860 -240 {}
+N 3860 -380 3860 -300 {}
+N 3860 -300 3860 -240 {}
+N 3860 -240 3860 -180 {}
+N 3860 -300 3880 -300 {}
+N 3860 -180 3880 -180 {}
+N 3920 -330 3920 -600 {}
+N 3920 -300 3920 -330 {}
+N 3920 -270 3920 -240 {}
+N 3920 -240 3920 -210 {}
+N 3920 -240 4040 -240 {}
+N 3920 -180 3920 -150 {}
+N 3920 -150 3920 180 {}
+N 4080 -270 4080 -600 {}
+N 4080 -210 4080 -100 {}
+N 3760 -100 4040 -100 {}
+N 4040 -100 4080 -100 {}
+N 4040 -100 4040 30 {}
+N 4000 60 3960 60 {}
+N 3960 60 3960 -30 {}
+N 4040 60 4040 90 {}
+N 4040 90 4040 180 {}
+N 4080 -240 4220 -240 {}
+N 4220 -240 4220 180 {}

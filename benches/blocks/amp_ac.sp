@@ -42,7 +42,7 @@ cserv  svf 0 1
 vtgt   tgt 0 {vout}
 einn   inn cm svf tgt 1
 
-xamp vdd vss inp inn out ib_amp ib_dac t0 t1 t2 t3 t4 t5 error_amp
+xamp vdd vss inp inn out ib_amp ib_dac t0 t1 t2 t3 t4 t5 vss error_amp
 
 * hold capacitor
 cload out vdd 10p

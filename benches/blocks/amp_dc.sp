@@ -36,7 +36,7 @@ vid  id 0 0
 einp inp cm id 0  0.5
 einn inn cm id 0 -0.5
 
-xamp vdd vss inp inn out ib_amp ib_dac t0 t1 t2 t3 t4 t5 error_amp
+xamp vdd vss inp inn out ib_amp ib_dac t0 t1 t2 t3 t4 t5 vss error_amp
 
 .control
 set num_threads=1

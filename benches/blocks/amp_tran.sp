@@ -38,7 +38,7 @@ vdiff id  0 {vid}
 einp  inp cm id 0  0.5
 einn  inn cm id 0 -0.5
 
-xamp vdd vss inp inn out ib_amp ib_dac t0 t1 t2 t3 t4 t5 error_amp
+xamp vdd vss inp inn out ib_amp ib_dac t0 t1 t2 t3 t4 t5 vss error_amp
 
 * output shorted to the reset level for 0.5 us, then released
 vrz   rz   0 pwl(0 1 0.5u 1 0.502u 0)

@@ -40,7 +40,7 @@ vinp  inp cm 0
 vtgt  tgt 0 {vout}
 einn  inn cm out tgt 1
 
-xamp vdd vss inp inn out ib_amp ib_dac t0 t1 t2 t3 t4 t5 error_amp
+xamp vdd vss inp inn out ib_amp ib_dac t0 t1 t2 t3 t4 t5 vss error_amp
 
 .control
 set num_threads=1

@@ -22,7 +22,7 @@ bt3 t3 0 v = {vdd} * (floor((v(code) + 0.5) / 8)  - 2 * floor((v(code) + 0.5) / 
 bt4 t4 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
 bt5 t5 0 v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
 
-xdac vdd vss ib t0 t1 t2 t3 t4 t5 fp fn trim_dac
+xdac vdd vss ib t0 t1 t2 t3 t4 t5 fp fn vss trim_dac
 
 .control
 set wr_singlescale
