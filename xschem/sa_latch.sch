@@ -9,16 +9,29 @@ T {buffers and set-reset latch, q holds while clk is low} 1280 -460 0 0 0.4 0.4 
 C {iopin.sym} -240 -340 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -240 420 0 1 {name=p2 lab=vss}
 C {iopin.sym} 160 140 0 1 {name=p3 lab=inp}
-C {iopin.sym} 800 140 0 0 {name=p4 lab=inn}
+C {iopin.sym} 1000 120 0 1 {name=p4 lab=inn}
 C {iopin.sym} 420 300 0 1 {name=p5 lab=clk}
 C {iopin.sym} 1960 -300 0 0 {name=p6 lab=q}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 140 0 0 {name=M1 L=1 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {lvt for 0.7 V inputs at ss cold,
 8 um2 for about 3 mV sigma,
-kickback grows with area} -110 160 0 0 0.2 0.2 {}
+kickback grows with area} -230 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 140 0 1 {name=M2 L=1 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {matched to M1} 770 165 0 0 0.2 0.2 {}
+T {matched to M1} 620 235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 260 0 0 {name=C1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+T {0.25 pF MIM, about ten times
+the amplifier output, so the
+kickback moves out as far
+as it moves inn_gate} -230 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 230 0 0 {name=C2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+T {equal to C1} 700 285 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 220 0 1 {name=R[8:1] W=0.69 L=157.9 mult=1 model=res_high_po spiceprefix=X}
+T {8 x 75 kohm, the MR degeneration
+unit: 150 ns with C2 hides vth
+from the decision (under 30 ns)
+and settles in the 1.5 us before
+the next strobe} 1060 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 300 0 0 {name=M0 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {long, tens of uA,
 soft kickback} 495 345 0 0 0.2 0.2 {}
@@ -84,11 +97,14 @@ N 2340 -340 2490 -340 {}
 N 2490 -340 2640 -340 {}
 
 N -240 420 80 420 {}
-N 80 420 360 420 {}
+N 80 420 160 420 {}
+N 160 420 360 420 {}
 N 360 420 480 420 {}
 N 480 420 600 420 {}
-N 600 420 880 420 {}
-N 880 420 1360 420 {}
+N 600 420 820 420 {}
+N 820 420 880 420 {}
+N 880 420 1040 420 {}
+N 1040 420 1360 420 {}
 N 1360 420 1660 420 {}
 N 1660 420 1900 420 {}
 N 1900 420 2100 420 {}
@@ -128,7 +144,18 @@ N 720 140 600 140 {}
 N 600 140 600 420 {}
 N 720 -20 880 -20 {}
 N 880 -20 880 420 {}
-N 760 140 800 140 {}
+N 760 140 820 140 {}
+C {lab_wire.sym} 790 140 0 0 {name=l17 lab=inn_gate}
+N 820 140 820 200 {}
+N 820 260 820 420 {}
+N 160 140 160 230 {}
+N 160 290 160 420 {}
+N 1000 190 1000 150 {}
+C {lab_pin.sym} 1000 150 0 1 {name=l18 lab=inn,rg[7:1]}
+N 1000 250 1000 290 {}
+C {lab_pin.sym} 1000 290 0 1 {name=l19 lab=rg[7:1],inn_gate}
+N 1020 220 1040 220 {}
+N 1040 220 1040 420 {}
 
 N 280 -220 280 -120 {}
 N 280 -120 280 -20 {}
