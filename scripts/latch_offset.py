@@ -74,6 +74,10 @@ def flips(rows):
 
 def figures(rows):
     """Offset, hysteresis, decision and kickback figures of one run."""
+    hung = [row for row in rows if row["decide_ns"] <= 0]
+    if hung:
+        raise TableError(f"no decision at strobe {hung[0]['index']:g}")
+
     up = [row for row in rows if row["direction"] > 0]
     down = [row for row in rows if row["direction"] < 0]
     if len(up) < 2 or len(down) < 2:

@@ -89,6 +89,13 @@ def test_extra_flip_is_counted():
     assert result["extra_flips"] == 2
 
 
+def test_strobe_without_a_decision_fails():
+    rows = sweep_rows(3.0, 3.0)
+    rows[5]["decide_ns"] = -1500.0
+    with pytest.raises(latch_offset.TableError):
+        latch_offset.figures(rows)
+
+
 def test_sweep_without_a_transition_fails():
     with pytest.raises(latch_offset.TableError):
         latch_offset.figures(sweep_rows(50.0, 50.0))

@@ -3,13 +3,16 @@
 * sa_latch.sp  --  latch offset, hysteresis and kickback in the search
 * ============================================================================
 
+* ----------------------------------------------------------------------------
+* Drive levels
+* ----------------------------------------------------------------------------
 * The drive steps once a cycle while out is shorted to vth, up through
 * nlevels cycles and back down, so that each strobe sees a new level. Levels
 * are 1 mV apart within nfine steps of the centre and coarse beyond. cest
 * scales the current to out's expected capacitance, so the levels are only
 * nominal and the strobes record the difference actually reached. The centre
-* takes back the charge that the zeroing switch leaves on out (4 to 14 mV
-* over the corners).
+* takes back the 4 to 14 mV that out gains at zero drive over the corners,
+* mostly charge from the zeroing switch.
 .param cest=0.3p
 .param centre=-9m
 .param nfine=18
@@ -146,6 +149,8 @@ while k < count
   meas tran vth_m min v(vth) from=$&ts to=$&te
   meas tran q_a find v(q) at=$&tq
   meas tran t_strobe when v(strobe)=$&vh rise=$&rise
+  * a decision that never comes reads as a time of zero, not the last one
+  let t_sep = 0
   meas tran t_sep when v(sep)=$&vh rise=1 td=$&ts
   let dv_mv = 1000*(out_b - vth_b)
   let q_high = q_a gt vh
