@@ -11,6 +11,9 @@ import sys
 COLUMNS = ["index", "direction", "drive_na", "dv_mv", "q", "kick_out_mv",
            "kick_vth_mv", "decide_ns"]
 
+# out integrates the drive from the end of rz to the strobe
+INTEGRATE_US = 1.0
+
 # A decision against the sign of out - vth counts as wrong only beyond this.
 WRONG_MARGIN_MV = 10.0
 
@@ -68,6 +71,22 @@ def crossing(rows, rising):
     raise TableError(f"q never changes from {want_before} to {want_after} in the {direction} sweep")
 
 
+def capacitance_ff(rows):
+    """out's capacitance from the slope of out - vth against the drive."""
+    drives = [row["drive_na"] for row in rows]
+    volts = [row["dv_mv"] for row in rows]
+    mean_drive = sum(drives) / len(drives)
+    mean_volts = sum(volts) / len(volts)
+    spread = sum((drive - mean_drive) ** 2 for drive in drives)
+    if spread == 0:
+        raise TableError("the drive never changes")
+    slope = sum((drive - mean_drive) * (volt - mean_volts) for drive, volt in zip(drives, volts)) / spread
+    if slope <= 0:
+        raise TableError("out - vth does not rise with the drive")
+    # nA times us over mV is pF
+    return 1000 * INTEGRATE_US / slope
+
+
 def flips(rows):
     return sum(1 for before, after in zip(rows, rows[1:]) if before["q"] != after["q"])
 
@@ -100,6 +119,7 @@ def figures(rows):
         "offset_down_mv":  offset_down,
         "hysteresis_mv":   offset_up - offset_down,
         "bracket_mv":      max(step_up, step_down),
+        "cout_ff":         capacitance_ff(up),
         "wrong_decisions": len(wrong),
         "extra_flips":     flips(up) + flips(down) - 2,
         "kick_out_mv":     max(row["kick_out_mv"] for row in near),

@@ -46,6 +46,8 @@ def test_offset_and_hysteresis_known_answer():
     assert result["latch_offset_mv"] == pytest.approx(2.0)
     assert result["hysteresis_mv"] == pytest.approx(6.0)
     assert result["bracket_mv"] == pytest.approx(2.0)
+    # 1 nA for 1 us moves out by 3 mV
+    assert result["cout_ff"] == pytest.approx(333.33, rel=1e-3)
     assert result["extra_flips"] == 0
     assert result["wrong_decisions"] == 0
 
@@ -87,6 +89,14 @@ def test_extra_flip_is_counted():
     rows[2]["q"] = 1.0
     result = latch_offset.figures(rows)
     assert result["extra_flips"] == 2
+
+
+def test_drive_of_the_wrong_sign_fails():
+    rows = sweep_rows(3.0, 3.0)
+    for row in rows:
+        row["drive_na"] = -row["drive_na"]
+    with pytest.raises(latch_offset.TableError):
+        latch_offset.figures(rows)
 
 
 def test_strobe_without_a_decision_fails():
