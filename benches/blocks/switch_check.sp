@@ -54,7 +54,8 @@ xbrz  rz_in vss vss vdd vdd rz sky130_fd_sc_hd__buf_2
 
 xdut  vdd vss a b inp out vg vth cal rz ib cal_switch
 
-* out load, 0.3 pF of kit capacitor, and the latch input pair estimate
+* out load, 0.3 pF of kit capacitor for the latch's input capacitor and the
+* amplifier output
 xcout out vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 mf=1 m=1
 * amplifier input pair gate on inp, wire load estimate
 cinp  inp vss 20f
