@@ -12,38 +12,55 @@ if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
     __package__ = "model"
 
-from model import core, fits, netlist, runs, spread  # noqa: E402
+from model import core, fits, netlist, noise, runs, spread  # noqa: E402
 
 RESISTOR_NODES = {"va": 0.7, "vb": 0.7, "vc": 0.63, "vref": 0.65}
 NOISE_BAND = (0.1, 1e6)
+NOISE_SPOTS = {"noise_1hz_uv": 1.0, "noise_1khz_uv": 1e3, "noise_100khz_uv": 1e5}
+NOISE_LISTED = 5
 
 
 # ----------------------------------------------------------------------------
 # Whole analog circuit
 # ----------------------------------------------------------------------------
 
-def analog_deck(header, cells, code, point, noise=False):
+def analog_deck(header, cells, code, point, noise_file=None):
+    """The whole-circuit deck; noise_file, when given, gets the noise1 plot."""
     bits = " ".join("hi" if (code >> bit) & 1 else "lo" for bit in range(core.BITS))
     nodeset = (f"v(vg)={float(point['vg']):.6f} v(xdut.a)={float(point['va']):.6f} "
                f"v(xdut.b)={float(point['vb']):.6f} v(xdut.xcore.c)={float(point['vc']):.6f} "
                f"v(vref)={float(point['vref']):.6f}")
     lines = ""
-    if noise:
+    if noise_file:
         low, high = NOISE_BAND
-        lines = "\n".join([f"noise v(vref) vsup dec 10 {low:g} {high:g}",
-                           "let noise_uv_rms = 1e6 * onoise_total", "print noise_uv_rms"])
+        lines = "\n".join([f"noise v(vref) vsup dec 20 {low:g} {high:g} 1",
+                           "let onoise_total_uv = 1e6 * onoise_total", "print onoise_total_uv",
+                           "setplot noise1", "set filetype=ascii", f"write {noise_file} all"])
     return runs.fill("analog", {"header": header, "netlist": cells, "std_cells": runs.STD_CELLS,
                                 "top": runs.TOP, "bits": bits, "nodeset": nodeset, "noise": lines})
 
 
-def transistor_run(folder, header, cells, code, point, noise=False):
+def transistor_run(folder, header, cells, code, point, noise_file=None):
     name = f"analog_{code}"
-    log = runs.run_ngspice(analog_deck(header, cells, code, point, noise), name, folder)
-    names = ["vref_op", "vg_op", "a_op", "b_op", "c_op", "ok_op"] + (["noise_uv_rms"] if noise else [])
+    log = runs.run_ngspice(analog_deck(header, cells, code, point, noise_file), name, folder)
+    names = ["vref_op", "vg_op", "a_op", "b_op", "c_op", "ok_op"] + (["onoise_total_uv"] if noise_file else [])
     values = dict(zip(names, runs.need(runs.read_printed(log, "|".join(names)), names)))
     if values["ok_op"] < 0.5 * float(os.environ.get("SIGNOFF_VDD", 1.8)):
         raise runs.SimulationError(f"{name}: core_ok is low, the operating point is not the working one")
+    if noise_file:
+        values["noise"] = noise.read_noise(os.path.join(folder, noise_file), 1e-6 * values["onoise_total_uv"],
+                                           tuple(NOISE_SPOTS.values()))
     return values
+
+
+def noise_lines(result, count=NOISE_LISTED):
+    """Comment lines naming the largest contributors of a noise breakdown."""
+    lines = [f"largest noise contributors, uV rms (thermal / flicker), of {1e6 * result['rms']:.1f} in all:"]
+    for row in result["devices"][:count]:
+        name = row["name"][len("xdut."):] if row["name"].startswith("xdut.") else row["name"]
+        lines.append(f"  {name:<28} {1e6 * row['rms']:6.1f} ({1e6 * row['thermal']:.1f} / "
+                     f"{1e6 * row['flicker']:.1f})")
+    return lines
 
 
 def worst_error(errors):
@@ -117,7 +134,7 @@ def main():
     calibrated = core.solve(blocks, code)
 
     # transistors with the same codes
-    sim_mid = transistor_run(folder, header, cells, core.MIDSCALE, mid, noise=True)
+    sim_mid = transistor_run(folder, header, cells, core.MIDSCALE, mid, noise_file="noise_mid.raw")
     sim_cal = sim_mid if code == core.MIDSCALE else transistor_run(folder, header, cells, code, calibrated)
     errors = [float(mid["vref"]) - sim_mid["vref_op"], float(calibrated["vref"]) - sim_cal["vref_op"]]
 
@@ -136,8 +153,12 @@ def main():
         print(f"* {line}")
     print(f"* noise_uv_rms: transistors in .noise, closed loop, code 100000, {NOISE_BAND[0]:g} Hz to "
           f"{NOISE_BAND[1] / 1e6:g} MHz, an estimate because ngspice has no periodic noise analysis")
+    for line in noise_lines(sim_mid["noise"]):
+        print(f"* {line}")
 
-    figures["noise_uv_rms"] = sim_mid["noise_uv_rms"]
+    figures["noise_uv_rms"] = 1e6 * sim_mid["noise"]["rms"]
+    for name, point in NOISE_SPOTS.items():
+        figures[name] = 1e6 * sim_mid["noise"]["spot"][point]
     figures["vref_err_mid_mv"] = 1e3 * errors[0]
     figures["vref_err_cal_mv"] = 1e3 * errors[1]
     used = os.times()

@@ -73,6 +73,10 @@ def offset_sigmas(fit):
             pair += part
         else:
             rest += part
+
+    # source resistors, as threshold shifts of their drop times their error
+    for j, units, area, drop in fit["amp"]["sources"]:
+        rest += (fit["amp"]["sensitivity"][int(j)] * drop * resistor_sigma(coefficients, area, units)) ** 2
     return pair ** 0.5, rest ** 0.5
 
 

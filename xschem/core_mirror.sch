@@ -117,9 +117,20 @@ N 900 120 960 120 {lab=ncas}
 
 C {sky130_fd_pr/nfet_01v8.sym} 980 120 0 0 {name=MCD L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1000 120 1000 150 {lab=vss}
-N 1000 150 1000 760 {lab=vss}
+N 1000 150 1000 300 {lab=vss}
+N 1000 300 1000 760 {lab=vss}
 T {diode of the stack,
 tens of nA} 1010 160 0 0 0.2 0.2 {}
+
+N 740 180 900 180 {lab=vref}
+N 900 180 900 210 {lab=vref}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 240 0 0 {name=CF[10:1] W=35 L=35 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 900 270 900 300 {lab=vss}
+N 900 300 1000 300 {lab=vss}
+T {10 x 2.5 pF, outside the loop.
+Filters VREF noise with R3,
+tau 4.3 us at tt, small
+against the search} 760 320 0 0 0.2 0.2 {}
 
 N -40 -120 -40 480 {lab=vg}
 N -40 480 60 480 {lab=vg}

@@ -37,6 +37,58 @@ C {lab_wire.sym} 1400 -80 0 0 {name=l4 lab=nc}
 C {lab_wire.sym} 1840 -140 0 0 {name=l5 lab=mir}
 C {lab_wire.sym} 1720 70 0 0 {name=l6 lab=xa}
 C {lab_wire.sym} 2160 70 0 0 {name=l7 lab=xb}
+C {sky130_fd_pr/res_high_po.sym} 800 -490 0 0 {name=RB[2:1] W=0.69 L=126.3 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 800 -540 0 1 {name=l8 lab=vdd,rb[1]}
+C {lab_pin.sym} 800 -440 0 1 {name=l9 lab=rb[1],sb}
+C {lab_pin.sym} 770 -490 0 0 {name=l10 lab=vss}
+C {lab_pin.sym} 720 -450 0 0 {name=l11 lab=sb}
+C {lab_pin.sym} 750 -400 0 1 {name=l12 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 1300 -440 0 0 {name=RPN[4:1] W=0.69 L=126.3 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1300 -490 0 1 {name=l13 lab=vdd,rpn[3:1]}
+C {lab_pin.sym} 1300 -390 0 1 {name=l14 lab=rpn[3:1],spn}
+C {lab_pin.sym} 1270 -440 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 1220 -450 0 0 {name=l16 lab=spn}
+C {lab_pin.sym} 1250 -400 0 1 {name=l17 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 1720 -500 0 0 {name=RF1 W=0.69 L=126.3 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1680 -500 0 0 {name=l18 lab=vss}
+C {lab_pin.sym} 1680 -400 0 0 {name=l19 lab=vdd}
+C {lab_wire.sym} 1720 -450 0 0 {name=l20 lab=sf1}
+C {sky130_fd_pr/res_high_po.sym} 2160 -500 0 1 {name=RF2 W=0.69 L=126.3 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2200 -500 0 1 {name=l21 lab=vss}
+C {lab_pin.sym} 2200 -400 0 1 {name=l22 lab=vdd}
+C {lab_wire.sym} 2160 -450 0 1 {name=l23 lab=sf2}
+C {sky130_fd_pr/res_high_po.sym} 1300 240 0 0 {name=RNC[8:1] W=0.69 L=157.9 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1300 190 0 1 {name=l24 lab=snc,rnc[7:1]}
+C {lab_pin.sym} 1300 285 0 1 {name=l25 lab=rnc[7:1],vss}
+C {lab_pin.sym} 1270 240 0 0 {name=l26 lab=vss}
+C {lab_pin.sym} 1250 160 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 1220 210 0 0 {name=l28 lab=snc}
+C {sky130_fd_pr/res_high_po.sym} 1660 240 0 0 {name=RM1[4:1] W=0.69 L=157.9 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1660 190 0 0 {name=l29 lab=sm1,rm1[3:1]}
+C {lab_pin.sym} 1660 285 0 0 {name=l30 lab=rm1[3:1],vss}
+C {lab_pin.sym} 1630 240 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 1690 160 0 0 {name=l32 lab=vss}
+C {lab_pin.sym} 1720 210 0 1 {name=l33 lab=sm1}
+C {sky130_fd_pr/res_high_po.sym} 2220 240 0 1 {name=RM2[4:1] W=0.69 L=157.9 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2220 190 0 1 {name=l34 lab=sm2,rm2[3:1]}
+C {lab_pin.sym} 2220 285 0 1 {name=l35 lab=rm2[3:1],vss}
+C {lab_pin.sym} 2250 240 0 1 {name=l36 lab=vss}
+C {lab_pin.sym} 2190 160 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 2160 210 0 0 {name=l38 lab=sm2}
+T {2 x 60 kohm, the drop
+of RF1 at 1 uA keeps
+the 2.2 ratio} 820 -530 0 0 0.2 0.2 {}
+T {4 x 60 kohm, the same
+drop at 0.5 uA} 1320 -480 0 0 0.2 0.2 {}
+T {60 kohm, 0.13 V. Cuts the
+gm and noise of MPF1; pc is
+kept, so its VSD gives it up} 1740 -540 0 1 0.2 0.2 {}
+T {60 kohm, as RF1} 2180 -540 0 0 0.2 0.2 {}
+T {8 x 75 kohm, lifts nc
+by the drop of RM1} 1320 230 0 0 0.2 0.2 {}
+T {4 x 75 kohm, 0.29 V,
+mirror gm down 5 times} 1440 230 0 1 0.2 0.2 {}
+T {4 x 75 kohm, as RM1} 2260 230 0 0 0.2 0.2 {}
 T {diode for ib, weak
 inversion, same L as
 its copies} 110 210 0 0 0.2 0.2 {}
@@ -46,8 +98,8 @@ T {tail half, 1 uA} 510 210 0 0 0.2 0.2 {}
 T {1 uA into MPB} 730 210 0 0 0.2 0.2 {}
 T {0.25 uA into
 MPPC1 and MPPC2} 970 210 0 0 0.2 0.2 {}
-T {L 16 sets VDS
-of the mirror} 1230 210 0 0 0.2 0.2 {}
+T {L 16 and RNC set
+VDS of the mirror} 1240 110 0 0 0.2 0.2 {}
 T {diode for pb, finger W
 close to MPF1 and MPF2} 740 -540 0 0 0.2 0.2 {}
 T {W under 1 um keeps
@@ -74,7 +126,8 @@ T {mirror output} 2300 150 0 0 0.2 0.2 {}
 N -40 -560 720 -560 {}
 N 720 -560 960 -560 {}
 N 960 -560 1220 -560 {}
-N 1220 -560 1720 -560 {}
+N 1220 -560 1600 -560 {}
+N 1600 -560 1720 -560 {}
 N 1720 -560 2160 -560 {}
 N -40 300 100 300 {}
 N 100 300 300 300 {}
@@ -117,10 +170,10 @@ N 720 160 720 190 {}
 N 720 190 720 300 {}
 N 960 160 960 190 {}
 N 960 190 960 300 {}
-N 1220 160 1220 190 {}
-N 1220 190 1220 300 {}
-N 720 -430 720 -560 {}
-N 720 -400 720 -430 {}
+N 1220 160 1250 160 {}
+N 1220 190 1220 210 {}
+N 720 -430 720 -450 {}
+N 720 -400 750 -400 {}
 N 680 -400 680 -330 {}
 N 680 -330 720 -330 {}
 N 720 -370 720 -330 {}
@@ -148,8 +201,8 @@ N 1020 -240 1020 -180 {}
 N 1020 -180 960 -180 {}
 N 1020 -180 1880 -180 {}
 N 1880 -180 1880 -240 {}
-N 1220 -430 1220 -560 {}
-N 1220 -400 1220 -430 {}
+N 1220 -430 1220 -450 {}
+N 1220 -400 1250 -400 {}
 N 1220 -370 1220 -80 {}
 N 1220 -80 1220 100 {}
 N 1220 100 1220 130 {}
@@ -158,12 +211,12 @@ N 1160 160 1160 100 {}
 N 1160 100 1220 100 {}
 N 1220 -80 1840 -80 {}
 N 1840 -80 1840 -20 {}
-N 1720 -560 1720 -470 {}
+N 1720 -560 1720 -530 {}
 N 1720 -470 1720 -430 {}
-N 1720 -400 1720 -430 {}
+N 1700 -500 1680 -500 {}
+N 1720 -400 1680 -400 {}
 N 1720 -240 1600 -240 {}
-N 1600 -240 1600 -470 {}
-N 1600 -470 1720 -470 {}
+N 1600 -240 1600 -560 {}
 N 1720 -370 1720 -320 {}
 N 1720 -320 1720 -270 {}
 N 1720 -320 1540 -320 {}
@@ -174,14 +227,15 @@ N 2000 -140 2000 160 {}
 N 1720 -20 1600 -20 {}
 N 1600 -20 1600 300 {}
 N 1720 10 1720 130 {}
-N 1720 160 1720 190 {}
-N 1720 190 1720 300 {}
-N 2160 -560 2160 -470 {}
+N 1720 160 1690 160 {}
+N 1720 190 1720 210 {}
+N 2160 -560 2160 -530 {}
 N 2160 -470 2160 -430 {}
-N 2160 -400 2160 -430 {}
+N 2180 -500 2200 -500 {}
+N 2160 -400 2200 -400 {}
 N 2160 -240 2280 -240 {}
-N 2280 -240 2280 -470 {}
-N 2280 -470 2160 -470 {}
+N 2160 -560 2280 -560 {}
+N 2280 -240 2280 -560 {}
 N 2160 -370 2160 -320 {}
 N 2160 -320 2160 -270 {}
 N 2160 -320 2340 -320 {}
@@ -191,8 +245,8 @@ N 2160 -120 2340 -120 {}
 N 2160 -20 2280 -20 {}
 N 2280 -20 2280 300 {}
 N 2160 10 2160 130 {}
-N 2160 160 2160 190 {}
-N 2160 190 2160 300 {}
+N 2160 160 2190 160 {}
+N 2160 190 2160 210 {}
 N 1760 -400 1940 -400 {}
 N 1940 -400 2120 -400 {}
 N 1760 -240 1880 -240 {}
@@ -201,3 +255,18 @@ N 1760 -20 1840 -20 {}
 N 1840 -20 2120 -20 {}
 N 1760 160 2000 160 {}
 N 2000 160 2120 160 {}
+N 800 -520 800 -540 {}
+N 800 -460 800 -440 {}
+N 780 -490 770 -490 {}
+N 1300 -470 1300 -490 {}
+N 1300 -410 1300 -390 {}
+N 1280 -440 1270 -440 {}
+N 1300 210 1300 190 {}
+N 1300 270 1300 285 {}
+N 1280 240 1270 240 {}
+N 1660 210 1660 190 {}
+N 1660 270 1660 285 {}
+N 1640 240 1630 240 {}
+N 2220 210 2220 190 {}
+N 2220 270 2220 285 {}
+N 2240 240 2250 240 {}
