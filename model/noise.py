@@ -97,53 +97,54 @@ def device_name(name):
 
 
 def breakdown(names, values, onoise_total):
-    """Total and per-device rms noise (V) with their flicker part, from noise1 densities.
+    """Total and per-device rms noise (V) with their thermal and flicker parts.
 
-    onoise_total is the rms output noise that ngspice integrated itself.
+    A source with parts (.id, .1overf, _thermal and the like) is integrated
+    part by part, as ngspice does for onoise_total, because their sum is no
+    power law between points. onoise_total is the rms that ngspice gave.
     """
-    if len(names) != values.shape[1] or "frequency" not in names or "onoise_spectrum" not in names:
-        raise ValueError("the noise plot needs frequency and onoise_spectrum")
+    if len(names) != values.shape[1] or "frequency" not in names:
+        raise ValueError("the noise plot has no frequency")
     if not np.isfinite(onoise_total) or onoise_total <= 0:
         raise ValueError(f"onoise_total of {onoise_total} is not a noise")
     freq = values[:, names.index("frequency")]
     known = set(names)
 
-    # a device total is a density whose name extends no other one
-    totals, flicker = [], {}
+    # a source is a density whose name extends no other one
+    sources, parts = [], {}
     for column, name in enumerate(names):
         if not name.startswith(PREFIXES) or name == "onoise_spectrum":
             continue
         parent = next((name.rsplit(mark, 1)[0] for mark in "._"
                        if mark in name and name.rsplit(mark, 1)[0] in known), None)
         if parent is None:
-            totals.append((name, column))
-        elif name.endswith(FLICKER):
-            flicker[parent] = column
-    if not totals:
+            sources.append((name, column))
+        else:
+            parts.setdefault(parent, []).append((name, column))
+    if not sources:
         raise ValueError("the noise plot holds no device densities")
 
-    power = integrate_power(freq, values[:, [column for _, column in totals]])
-    slow = np.zeros_like(power)
-    with_flicker = [k for k, (name, _) in enumerate(totals) if name in flicker]
-    if with_flicker:
-        slow[with_flicker] = integrate_power(freq, values[:, [flicker[totals[k][0]] for k in with_flicker]])
-    total = integrate_power(freq, values[:, names.index("onoise_spectrum")])
-
-    for label, value in (("the device densities", np.sum(power)), ("onoise_spectrum", total)):
-        if not np.isclose(np.sqrt(value), onoise_total, rtol=SUM_TOLERANCE, atol=0):
-            raise ValueError(f"{label} integrate to {np.sqrt(value):.4g} V rms, "
-                             f"onoise_total is {onoise_total:.4g} V rms")
-
+    power = integrate_power(freq, values)
     devices = {}
-    for (name, _), part, low in zip(totals, power, slow):
+    for name, column in sources:
+        own = parts.get(name, [])
+        slow = sum(power[part] for part_name, part in own if part_name.endswith(FLICKER))
+        total = sum(power[part] for _, part in own) if own else power[column]
         device = devices.setdefault(device_name(name), [0.0, 0.0])
-        device[0] += part
-        device[1] += low
-    rows = [{"name": name, "rms": float(np.sqrt(part)),
-             "thermal": float(np.sqrt(max(part - low, 0.0))), "flicker": float(np.sqrt(low))}
-            for name, (part, low) in devices.items()]
+        device[0] += total
+        device[1] += slow
+
+    summed = sum(total for total, _ in devices.values())
+    if not np.isclose(np.sqrt(summed), onoise_total, rtol=SUM_TOLERANCE, atol=0):
+        raise ValueError(f"the device densities integrate to {np.sqrt(summed):.4g} V rms, "
+                         f"onoise_total is {onoise_total:.4g} V rms")
+
+    rows = [{"name": name, "rms": float(np.sqrt(total)),
+             "thermal": float(np.sqrt(max(total - slow, 0.0))), "flicker": float(np.sqrt(slow))}
+            for name, (total, slow) in devices.items()]
     rows.sort(key=lambda row: row["rms"], reverse=True)
-    return {"rms": float(np.sqrt(total)), "flicker": float(np.sqrt(np.sum(slow))), "devices": rows}
+    return {"rms": float(np.sqrt(summed)), "flicker": float(np.sqrt(sum(slow for _, slow in devices.values()))),
+            "devices": rows}
 
 
 def density_at(freq, density, point):

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from model import bench, core, fits, netlist, runs  # noqa: E402
+from model import bench, core, fits, netlist, noise, runs, spread  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "model")
 TEMP = 27.0
@@ -241,3 +241,110 @@ def test_threshold_sigma_from_gate_area():
     assert sigma == pytest.approx(3.356e-3 / 50 ** 0.5)
     with pytest.raises(ValueError):
         netlist.vt_sigma(coefficients, subckts["stage"].instances[0])
+
+
+def test_source_resistors_give_chain_and_node():
+    subckts = netlist.parse_subckts("\n".join([
+        ".subckt fc_stage vdd vss pb mir fp xa",
+        "xmpf1 fp pb sf1 vdd sky130_fd_pr__pfet_01v8 w=14 l=11.2",
+        "xrf1 sf1 vdd vss sky130_fd_pr__res_high_po w=0.69 l=126.3",
+        "xmnm1 xa mir sm1 vss sky130_fd_pr__nfet_01v8 w=8 l=16",
+        "xrm1[2] rm1[1] sm1 vss sky130_fd_pr__res_high_po w=0.69 l=157.9",
+        "xrm1[1] vss rm1[1] vss sky130_fd_pr__res_high_po w=0.69 l=157.9",
+        "xmnb pb pb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2",
+        ".ends",
+        ".subckt error_amp vdd vss pb mir fp xa",
+        "xstage vdd vss pb mir fp xa fc_stage",
+        ".ends"]))
+    devices = netlist.kit_devices(subckts, "error_amp", "xamp")
+    found = fits.source_resistors(subckts, devices)
+    assert [(j, node, rail, units) for j, node, rail, units, _ in found] == [
+        (0, "xamp.xstage.sf1", "vdd", 1), (1, "xamp.xstage.sm1", "vss", 2)]
+    assert found[1][4] == pytest.approx(0.69 * 157.9)
+
+
+def test_source_resistor_adds_drop_times_its_sigma_to_the_offset():
+    coefficients = {"sw_mm_vth0_sky130_fd_pr__pfet_01v8": 5.856e-3,
+                    "sw_mm_sky130_fd_pr__res_high_po": 2.06e-2, "mismatch_factor": 1.0}
+    amp = {"devices": [("xamp.xstage.xmpf1", "sky130_fd_pr__pfet_01v8", 100.0)], "sensitivity": [0.5],
+           "sources": []}
+    fit = {"coefficients": coefficients, "amp": amp}
+    _, alone = spread.offset_sigmas(fit)
+    amp["sources"] = [(0, 4, 100.0, 0.2)]
+    _, both = spread.offset_sigmas(fit)
+    resistor = 0.5 * 0.2 * 2.06e-2 / 100 ** 0.5 / 2
+    assert alone == pytest.approx(0.5 * 5.856e-4)
+    assert both == pytest.approx(np.hypot(alone, resistor))
+
+
+# ----------------------------------------------------------------------------
+# Noise breakdown
+# ----------------------------------------------------------------------------
+
+# The case holds MPF1 with white id noise of 20 nV/rtHz and flicker of
+# 100 nV/rtHz at 1 Hz, and two units of RS3 at 30 nV/rtHz, from 1 to 100 Hz.
+MPF_THERMAL = 4e-16 * 99
+MPF_FLICKER = 1e-14 * np.log(100)
+RS3_THERMAL = 2 * 9e-16 * 99
+
+
+def read_case(name="noise1.raw"):
+    return noise.read_ascii_raw(os.path.join(CASES, name))
+
+
+def test_power_law_integration_known_answers():
+    freq = np.array([1.0, 10.0, 100.0])
+    assert noise.integrate_power(freq, np.full(3, 2e-8)) == pytest.approx(MPF_THERMAL, rel=1e-9)
+    assert noise.integrate_power(freq, 1e-7 / np.sqrt(freq)) == pytest.approx(MPF_FLICKER, rel=1e-9)
+    assert noise.integrate_power(freq, 1e-6 / freq) == pytest.approx(1e-12 * 0.99, rel=1e-9)
+
+
+def test_breakdown_by_device_known_answer():
+    names, values = read_case()
+    total = np.sqrt(MPF_THERMAL + MPF_FLICKER + RS3_THERMAL)
+    result = noise.breakdown(names, values, total)
+    assert result["rms"] == pytest.approx(total, rel=1e-9)
+    assert [row["name"] for row in result["devices"]] == ["xdut.xcore.xmirror.xrs3", "xdut.xamp.xstage.xmpf1"]
+    rs3, mpf = result["devices"]
+    assert rs3["rms"] == pytest.approx(np.sqrt(RS3_THERMAL), rel=1e-9)
+    assert rs3["flicker"] == 0.0
+    assert mpf["thermal"] == pytest.approx(np.sqrt(MPF_THERMAL), rel=1e-9)
+    assert mpf["flicker"] == pytest.approx(np.sqrt(MPF_FLICKER), rel=1e-9)
+    assert result["flicker"] == pytest.approx(np.sqrt(MPF_FLICKER), rel=1e-9)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_breakdown_fails_when_the_sum_misses_onoise_total(scale):
+    names, values = read_case()
+    with pytest.raises(ValueError):
+        noise.breakdown(names, values, scale * np.sqrt(MPF_THERMAL + MPF_FLICKER + RS3_THERMAL))
+
+
+def test_spot_density_and_noise_lines():
+    total = np.sqrt(MPF_THERMAL + MPF_FLICKER + RS3_THERMAL)
+    result = noise.read_noise(os.path.join(CASES, "noise1.raw"), total, (10.0,))
+    assert result["spot"][10.0] == pytest.approx(np.sqrt(4e-16 + 1e-15 + 2 * 9e-16), rel=1e-9)
+    lines = bench.noise_lines(result, count=1)
+    assert len(lines) == 2 and "xcore.xmirror.xrs3" in lines[1] and "xmpf1" not in lines[1]
+
+
+@pytest.mark.parametrize("name", ["noise1_garbled.raw", "noise1_short.raw"])
+def test_garbled_noise_file_fails(name):
+    with pytest.raises(ValueError):
+        read_case(name)
+
+
+def test_missing_noise_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        noise.read_noise(str(tmp_path / "noise1.raw"), 1e-6)
+
+
+def test_breakdown_ranks_the_larger_device_first_in_either_order():
+    names, values = read_case()
+    louder = values.copy()
+    mpf = [k for k, name in enumerate(names) if ".xmpf1." in name]
+    louder[:, mpf] *= 3
+    louder[:, names.index("onoise_spectrum")] = 0.0
+    total = np.sqrt(9 * (MPF_THERMAL + MPF_FLICKER) + RS3_THERMAL)
+    result = noise.breakdown(names, louder, total)
+    assert [row["name"] for row in result["devices"]] == ["xdut.xamp.xstage.xmpf1", "xdut.xcore.xmirror.xrs3"]
