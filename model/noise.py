@@ -64,7 +64,7 @@ def integrate_power(freq, density):
     if power.shape[0] != freq.size:
         raise ValueError("density and frequency lengths differ")
     if power.ndim == 1:
-        return float(integrate_power(freq, density[:, None])[0])
+        return float(integrate_power(freq, np.asarray(density, dtype=float)[:, None])[0])
 
     low, high = freq[:-1, None], freq[1:, None]
     first, second = power[:-1], power[1:]
@@ -161,6 +161,8 @@ def density_at(freq, density, point):
 def read_noise(path, onoise_total, spot=(1.0, 1e3, 1e5)):
     """Breakdown and spot densities of one written noise1 plot."""
     names, values = read_ascii_raw(path)
+    if "onoise_spectrum" not in names:
+        raise ValueError(f"{path} has no onoise_spectrum")
     result = breakdown(names, values, onoise_total)
     freq = values[:, names.index("frequency")]
     output = values[:, names.index("onoise_spectrum")]

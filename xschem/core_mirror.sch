@@ -124,13 +124,14 @@ tens of nA} 1010 160 0 0 0.2 0.2 {}
 
 N 740 180 900 180 {lab=vref}
 N 900 180 900 210 {lab=vref}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 240 0 0 {name=CF[7:1] W=35 L=35 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 240 0 0 {name=CF[5:1] W=35 L=35 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 900 270 900 300 {lab=vss}
 N 900 300 1000 300 {lab=vss}
-T {7 x 2.5 pF, outside the loop,
+T {5 x 2.5 pF, outside the loop,
 filters VREF noise with R3.
-25 pF left VREF 0.7% off
-at done (tt, 10 us ramp)} 760 320 0 0 0.2 0.2 {}
+17 pF made the start-up at
+ss_cold 20 us, 25 pF left
+VREF 0.7% off at done} 760 320 0 0 0.2 0.2 {}
 
 N -40 -120 -40 480 {lab=vg}
 N -40 480 60 480 {lab=vg}

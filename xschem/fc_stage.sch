@@ -37,59 +37,59 @@ C {lab_wire.sym} 1400 -80 0 0 {name=l4 lab=nc}
 C {lab_wire.sym} 1840 -140 0 0 {name=l5 lab=mir}
 C {lab_wire.sym} 1720 70 0 0 {name=l6 lab=xa}
 C {lab_wire.sym} 2160 70 0 0 {name=l7 lab=xb}
-C {sky130_fd_pr/res_high_po.sym} 800 -490 0 0 {name=RB[2:1] W=0.69 L=69 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 800 -490 0 0 {name=RB[2:1] W=0.69 L=84 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 800 -540 0 1 {name=l8 lab=vdd,rb[1]}
 C {lab_pin.sym} 800 -440 0 1 {name=l9 lab=rb[1],sb}
 C {lab_pin.sym} 770 -490 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 720 -450 0 0 {name=l11 lab=sb}
 C {lab_pin.sym} 750 -400 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 1300 -440 0 0 {name=RPN[4:1] W=0.69 L=69 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1300 -440 0 0 {name=RPN[4:1] W=0.69 L=84 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1300 -490 0 1 {name=l13 lab=vdd,rpn[3:1]}
 C {lab_pin.sym} 1300 -390 0 1 {name=l14 lab=rpn[3:1],spn}
 C {lab_pin.sym} 1270 -440 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1220 -450 0 0 {name=l16 lab=spn}
 C {lab_pin.sym} 1250 -400 0 1 {name=l17 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 1720 -500 0 0 {name=RF1 W=0.69 L=69 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1720 -500 0 0 {name=RF1 W=0.69 L=84 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1680 -500 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 1680 -400 0 0 {name=l19 lab=vdd}
 C {lab_wire.sym} 1720 -450 0 0 {name=l20 lab=sf1}
-C {sky130_fd_pr/res_high_po.sym} 2160 -500 0 1 {name=RF2 W=0.69 L=69 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2160 -500 0 1 {name=RF2 W=0.69 L=84 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 2200 -500 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 2200 -400 0 1 {name=l22 lab=vdd}
 C {lab_wire.sym} 2160 -450 0 1 {name=l23 lab=sf2}
-C {sky130_fd_pr/res_high_po.sym} 1300 240 0 0 {name=RNC[8:1] W=0.69 L=157.9 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 1300 190 0 1 {name=l24 lab=snc,rnc[7:1]}
-C {lab_pin.sym} 1300 285 0 1 {name=l25 lab=rnc[7:1],vss}
+C {sky130_fd_pr/res_high_po.sym} 1300 240 0 0 {name=RNC[10:1] W=0.69 L=157.9 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1300 190 0 1 {name=l24 lab=snc,rnc[9:1]}
+C {lab_pin.sym} 1300 285 0 1 {name=l25 lab=rnc[9:1],vss}
 C {lab_pin.sym} 1270 240 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 1250 160 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1220 210 0 0 {name=l28 lab=snc}
-C {sky130_fd_pr/res_high_po.sym} 1660 240 0 0 {name=RM1[4:1] W=0.69 L=157.9 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 1660 190 0 0 {name=l29 lab=sm1,rm1[3:1]}
-C {lab_pin.sym} 1660 285 0 0 {name=l30 lab=rm1[3:1],vss}
+C {sky130_fd_pr/res_high_po.sym} 1660 240 0 0 {name=RM1[5:1] W=0.69 L=157.9 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1660 190 0 0 {name=l29 lab=sm1,rm1[4:1]}
+C {lab_pin.sym} 1660 285 0 0 {name=l30 lab=rm1[4:1],vss}
 C {lab_pin.sym} 1630 240 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1690 160 0 0 {name=l32 lab=vss}
 C {lab_pin.sym} 1720 210 0 1 {name=l33 lab=sm1}
-C {sky130_fd_pr/res_high_po.sym} 2220 240 0 1 {name=RM2[4:1] W=0.69 L=157.9 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 2220 190 0 1 {name=l34 lab=sm2,rm2[3:1]}
-C {lab_pin.sym} 2220 285 0 1 {name=l35 lab=rm2[3:1],vss}
+C {sky130_fd_pr/res_high_po.sym} 2220 240 0 1 {name=RM2[5:1] W=0.69 L=157.9 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2220 190 0 1 {name=l34 lab=sm2,rm2[4:1]}
+C {lab_pin.sym} 2220 285 0 1 {name=l35 lab=rm2[4:1],vss}
 C {lab_pin.sym} 2250 240 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 2190 160 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 2160 210 0 0 {name=l38 lab=sm2}
-T {2 x 33 kohm, the drop
+T {2 x 40 kohm, the drop
 of RF1 at 1 uA keeps
 the 2.2 ratio} 820 -530 0 0 0.2 0.2 {}
-T {4 x 33 kohm, the same
+T {4 x 40 kohm, the same
 drop at 0.5 uA} 1320 -480 0 0 0.2 0.2 {}
-T {33 kohm, 0.07 V, lowers the noise
+T {40 kohm, 0.09 V, lowers the noise
 of MPF1. At 60 kohm MPB starves
 with VG low at 1.62 V, ff, 85 C,
 and the stage latches there} 1740 -560 0 1 0.2 0.2 {}
-T {33 kohm, as RF1} 2180 -540 0 0 0.2 0.2 {}
-T {8 x 75 kohm, lifts nc
+T {40 kohm, as RF1} 2180 -540 0 0 0.2 0.2 {}
+T {10 x 75 kohm, lifts nc
 by the drop of RM1} 1320 230 0 0 0.2 0.2 {}
-T {4 x 75 kohm, 0.29 V,
-mirror gm down 5 times} 1440 230 0 1 0.2 0.2 {}
-T {4 x 75 kohm, as RM1} 2260 230 0 0 0.2 0.2 {}
+T {5 x 75 kohm, 0.36 V,
+mirror gm down 6 times} 1440 230 0 1 0.2 0.2 {}
+T {5 x 75 kohm, as RM1} 2260 230 0 0 0.2 0.2 {}
 T {diode for ib, weak
 inversion, same L as
 its copies} 110 210 0 0 0.2 0.2 {}
