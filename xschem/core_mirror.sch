@@ -129,9 +129,9 @@ N 900 270 900 300 {lab=vss}
 N 900 300 1000 300 {lab=vss}
 T {5 x 2.5 pF, outside the loop,
 filters VREF noise with R3.
-17 pF made the start-up at
-ss_cold 20 us, 25 pF left
-VREF 0.7% off at done} 760 320 0 0 0.2 0.2 {}
+7 units left VREF still moving
+0.08% in 5 us at ss_cold,
+12 us after done} 760 320 0 0 0.2 0.2 {}
 
 N -40 -120 -40 480 {lab=vg}
 N -40 480 60 480 {lab=vg}

@@ -81,9 +81,6 @@ N 1240 -320 1840 -320 {}
 N 1840 -320 2080 -320 {}
 N 2080 -320 2520 -320 {}
 N 2520 -320 2640 -320 {}
-N 2640 -320 2820 -320 {}
-N 2820 -320 3100 -320 {}
-N 3100 -320 3140 -320 {}
 
 N -100 400 0 400 {}
 N 0 400 140 400 {}
@@ -98,10 +95,8 @@ N 1520 400 1640 400 {}
 N 1640 400 1840 400 {}
 N 1840 400 2080 400 {}
 N 2080 400 2200 400 {}
-N 2200 400 2380 400 {}
-N 2380 400 2520 400 {}
-N 2520 400 2600 400 {}
-N 2600 400 2740 400 {}
+N 2200 400 2520 400 {}
+N 2520 400 2740 400 {}
 N 2740 400 2960 400 {}
 
 N -100 -120 140 -120 {}
@@ -203,13 +198,11 @@ N 2360 -200 2420 -200 {}
 N 2420 -200 2480 -200 {}
 N 2420 -200 2420 200 {}
 N 2420 200 2480 200 {}
-N 2380 60 2460 60 {}
-C {lab_wire.sym} 2400 60 0 0 {name=l10 lab=okd}
+N 2260 60 2460 60 {}
 N 2460 60 2460 -100 {}
 N 2460 -100 2480 -100 {}
 N 2460 60 2680 60 {}
-N 2680 60 2680 120 {}
-N 2680 120 2680 200 {}
+N 2680 60 2680 200 {}
 N 2680 200 2700 200 {}
 N 2520 -200 2520 -230 {}
 N 2520 -230 2520 -320 {}
@@ -222,8 +215,7 @@ N 2520 -20 2520 170 {}
 N 2520 -20 2740 -20 {}
 C {lab_wire.sym} 2600 -20 0 0 {name=l9 lab=pd}
 N 2740 -20 2740 170 {}
-N 2740 -20 2780 -20 {}
-N 2780 -20 2900 -20 {}
+N 2740 -20 2900 -20 {}
 N 2900 -20 2900 200 {}
 N 2900 200 2920 200 {}
 N 2520 200 2520 230 {}
@@ -234,64 +226,3 @@ N 2960 200 2960 230 {}
 N 2960 230 2960 400 {}
 N 2960 170 2960 60 {}
 N 2960 60 3040 60 {}
-
-C {sky130_fd_pr/res_high_po.sym} 2300 140 0 0 {name=RDEL[14:1] W=0.69 L=157.9 mult=1 model=res_high_po spiceprefix=X}
-N 2300 110 2300 80 {}
-C {lab_pin.sym} 2300 80 0 0 {name=l11 lab=core_ok,rdel[13:1]}
-N 2300 170 2300 200 {}
-C {lab_pin.sym} 2300 200 0 0 {name=l12 lab=rdel[13:1],okd}
-N 2280 140 2260 140 {}
-C {lab_pin.sym} 2260 140 0 0 {name=l13 lab=vss}
-T {1 Mohm, with CDEL
-tracks R3 x CF} 2130 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 240 0 0 {name=CDEL W=45 L=45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-N 2600 210 2600 120 {}
-N 2600 120 2680 120 {}
-N 2600 270 2600 400 {}
-T {4 pF, release about
-3 us after core_ok} 2560 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 300 0 0 {name=MDIS L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 2380 60 2380 270 {}
-N 2380 300 2380 330 {}
-N 2380 330 2380 400 {}
-N 2340 300 2320 300 {}
-C {lab_pin.sym} 2320 300 0 0 {name=l14 lab=zb}
-T {clears the delay
-when core_ok falls} 2240 340 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8.sym} 3080 -260 0 0 {name=MCS L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 3100 -290 3100 -320 {}
-N 3100 -260 3100 -290 {}
-N 3060 -260 3040 -260 {}
-C {lab_pin.sym} 3040 -260 0 0 {name=l15 lab=pdb}
-N 3100 -230 3100 -130 {}
-T {switch, clamp on exactly while
-the pull-down is, wide for
-a small drop} 3160 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3080 -100 0 0 {name=MCL L=0.5 W=480 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_wire.sym} 3100 -180 0 1 {name=l17 lab=cs}
-N 3100 -100 3140 -100 {}
-N 3140 -100 3140 -320 {}
-N 3060 -100 3060 -40 {}
-N 3060 -40 3100 -40 {}
-N 3100 -70 3100 -40 {}
-N 3100 -40 3100 60 {}
-N 3040 60 3100 60 {}
-T {regular-VT diode, wide,
-holds VG 0.05 to 0.2 V below
-its working level, VDD-referred} 3160 -110 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -240 0 0 {name=MIBP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 2820 -270 2820 -320 {}
-N 2820 -240 2820 -270 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -120 0 0 {name=MIBN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 2820 -120 2820 -90 {}
-N 2820 -90 2820 -70 {}
-C {lab_pin.sym} 2820 -70 0 1 {name=l19 lab=vss}
-N 2780 -240 2780 -120 {}
-N 2780 -120 2780 -20 {}
-N 2820 -210 2820 -180 {}
-N 2820 -180 2820 -150 {}
-C {lab_wire.sym} 2820 -180 0 1 {name=l20 lab=pdb}
-T {inverse of pd for
-the clamp, minimum size} 2700 -310 0 0 0.2 0.2 {}
