@@ -9,18 +9,19 @@ import os
 import sys
 
 COLUMNS = ["index", "direction", "drive_na", "dv_mv", "q", "kick_out_mv",
-           "kick_vth_mv", "decide_ns"]
+           "kick_inn_mv", "decide_ns", "start_mv", "drift_mv"]
 
 # out integrates the drive from the end of rz to the strobe
 INTEGRATE_US = 1.0
 
-# A decision against the sign of out - vth counts as wrong only beyond this.
+# A decision against the sign of the drive counts as wrong only beyond this,
+# in mV of out.
 WRONG_MARGIN_MV = 10.0
 
-# Kickback and the settling of the latch's inn gate are taken near balance,
-# because out couples a fraction of its swing into the gate through the
-# latch tail. Decision time is taken away from the threshold itself, where
-# the latch may hang for as long as it likes.
+# Kickback and the start of out against the threshold are taken near
+# balance, because out couples a fraction of its swing into the other input
+# through the latch tail. Decision time is taken away from the threshold
+# itself, where the latch may hang for as long as it likes.
 KICK_WINDOW_MV = 10.0
 DECIDE_MARGIN_MV = 1.0
 
@@ -59,20 +60,8 @@ def read_table(path):
     return rows
 
 
-def crossing(rows, rising):
-    """Interpolated out - vth where q first changes in the sweep, and the step there."""
-    want_before, want_after = (0, 1) if rising else (1, 0)
-    for before, after in zip(rows, rows[1:]):
-        if before["q"] == want_before and after["q"] == want_after:
-            share = (0.5 - before["q"]) / (after["q"] - before["q"])
-            threshold = before["dv_mv"] + share * (after["dv_mv"] - before["dv_mv"])
-            return threshold, abs(after["dv_mv"] - before["dv_mv"])
-    direction = "up" if rising else "down"
-    raise TableError(f"q never changes from {want_before} to {want_after} in the {direction} sweep")
-
-
-def capacitance_ff(rows):
-    """out's capacitance from the slope of out - vth against the drive."""
+def slope_mv_per_na(rows):
+    """Least-squares slope of out - vth_s at the strobe against the drive."""
     drives = [row["drive_na"] for row in rows]
     volts = [row["dv_mv"] for row in rows]
     mean_drive = sum(drives) / len(drives)
@@ -82,13 +71,39 @@ def capacitance_ff(rows):
         raise TableError("the drive never changes")
     slope = sum((drive - mean_drive) * (volt - mean_volts) for drive, volt in zip(drives, volts)) / spread
     if slope <= 0:
-        raise TableError("out - vth does not rise with the drive")
-    # nA times us over mV is pF
-    return 1000 * INTEGRATE_US / slope
+        raise TableError("out - vth_s does not rise with the drive")
+    return slope
+
+
+def crossing(rows, rising, key):
+    """Interpolated value of key where q first changes in the sweep, and the step there."""
+    want_before, want_after = (0, 1) if rising else (1, 0)
+    for before, after in zip(rows, rows[1:]):
+        if before["q"] == want_before and after["q"] == want_after:
+            share = (0.5 - before["q"]) / (after["q"] - before["q"])
+            threshold = before[key] + share * (after[key] - before[key])
+            return threshold, abs(after[key] - before[key])
+    direction = "up" if rising else "down"
+    raise TableError(f"q never changes from {want_before} to {want_after} in the {direction} sweep")
+
+
+def worst(values):
+    """The value farthest from zero, with its sign."""
+    return max(values, key=abs)
 
 
 def flips(rows):
     return sum(1 for before, after in zip(rows, rows[1:]) if before["q"] != after["q"])
+
+
+def sweep(rows, rising):
+    """Threshold of one sweep in mV of out, referred to the drive, and its figures."""
+    slope = slope_mv_per_na(rows)
+    drive, drive_step = crossing(rows, rising, "drive_na")
+    seen, _ = crossing(rows, rising, "dv_mv")
+    for row in rows:
+        row["swing_mv"] = slope * row["drive_na"]
+    return {"offset": slope * drive, "step": slope * drive_step, "seen": seen, "slope": slope}
 
 
 def figures(rows):
@@ -97,38 +112,40 @@ def figures(rows):
     if hung:
         raise TableError(f"no decision at strobe {hung[0]['index']:g}")
 
+    rows = [dict(row) for row in rows]
     up = [row for row in rows if row["direction"] > 0]
     down = [row for row in rows if row["direction"] < 0]
     if len(up) < 2 or len(down) < 2:
         raise TableError("the table needs an up and a down sweep")
-
-    offset_up, step_up = crossing(up, rising=True)
-    offset_down, step_down = crossing(down, rising=False)
-    offset = (offset_up + offset_down) / 2
+    rising = sweep(up, rising=True)
+    falling = sweep(down, rising=False)
 
     # the strobes that bracket a threshold are near however coarse the steps
-    window = max(KICK_WINDOW_MV, step_up, step_down)
-    near = [row for row in rows if abs(row["dv_mv"] - offset) <= window]
-    clear = [row for row in rows if abs(row["dv_mv"] - offset) >= DECIDE_MARGIN_MV]
+    window = max(KICK_WINDOW_MV, rising["step"], falling["step"])
+    near = [row for part, rows_of in ((rising, up), (falling, down)) for row in rows_of
+            if abs(row["swing_mv"] - part["offset"]) <= window]
+    clear = [row for part, rows_of in ((rising, up), (falling, down)) for row in rows_of
+             if abs(row["swing_mv"] - part["offset"]) >= DECIDE_MARGIN_MV]
     wrong = [row for row in rows
-             if abs(row["dv_mv"]) > WRONG_MARGIN_MV and row["q"] != (row["dv_mv"] > 0)]
+             if abs(row["swing_mv"]) > WRONG_MARGIN_MV and row["q"] != (row["drive_na"] > 0)]
 
-    result = {
-        "latch_offset_mv": offset,
-        "offset_up_mv":    offset_up,
-        "offset_down_mv":  offset_down,
-        "hysteresis_mv":   offset_up - offset_down,
-        "bracket_mv":      max(step_up, step_down),
-        "cout_ff":         capacitance_ff(up),
-        "wrong_decisions": len(wrong),
-        "extra_flips":     flips(up) + flips(down) - 2,
-        "kick_out_mv":     max(row["kick_out_mv"] for row in near),
-        "kick_vth_mv":     max(row["kick_vth_mv"] for row in near),
-        "decide_ns":       max(row["decide_ns"] for row in clear),
+    return {
+        "latch_offset_mv":  worst([rising["offset"], falling["offset"]]),
+        "offset_up_mv":     rising["offset"],
+        "offset_down_mv":   falling["offset"],
+        "hysteresis_mv":    rising["offset"] - falling["offset"],
+        "comparator_mv":    (rising["seen"] + falling["seen"]) / 2,
+        "bracket_mv":       max(rising["step"], falling["step"]),
+        # nA times us over mV is pF
+        "cout_ff":          1000 * INTEGRATE_US / rising["slope"],
+        "wrong_decisions":  len(wrong),
+        "extra_flips":      flips(up) + flips(down) - 2,
+        "start_mv":         worst([row["start_mv"] for row in near]),
+        "drift_mv":         worst([row["drift_mv"] for row in rows]),
+        "kick_out_mv":      max(row["kick_out_mv"] for row in near),
+        "kick_inn_mv":      max(row["kick_inn_mv"] for row in near),
+        "decide_ns":        max(row["decide_ns"] for row in clear),
     }
-    if "settle_mv" in rows[0]:
-        result["settle_mv"] = max(abs(row["settle_mv"]) for row in near)
-    return result
 
 
 def main():

@@ -31,8 +31,8 @@ TOP = """
 xcore  vdd vss vg a b vref ib_amp ib_dac ib_cal ib_su    dtmost_core
 vos    inp_offset inp {vos}
 xamp   vdd vss inp_offset a out ib_amp ib_dac t0 t1 t2 t3 t4 t5 cal error_amp
-xsw    vdd vss a b inp out vg vth cal rz ib_cal          cal_switch
-xlatch vdd vss out vth strobe q                          sa_latch
+xsw    vdd vss a b inp out vg vth vth_s cal rz ib_cal    cal_switch
+xlatch vdd vss out vth_s strobe q                        sa_latch
 xsu    vdd vss vg a b ib_su cal core_ok                  startup
 xlogic vdd vss clk rst_n core_ok q cal rz strobe t0 t1 t2 t3 t4 t5 done cal_sar
 .ends dasrefcal_offset

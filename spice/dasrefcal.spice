@@ -23,8 +23,8 @@ xlogic  vdd vss clk rst_n core_ok q cal rz strobe t0 t1 t2 t3 t4 t5 done cal_sar
 .subckt dasrefcal_analog vdd vss vref vg_amp vg cal rz strobe t0 t1 t2 t3 t4 t5 q core_ok
 xcore  vdd vss vg a b vref ib_amp ib_dac ib_cal ib_su    dtmost_core
 xamp   vdd vss inp a out ib_amp ib_dac t0 t1 t2 t3 t4 t5 cal error_amp
-xsw    vdd vss a b inp out vg_amp vth cal rz ib_cal      cal_switch
-xlatch vdd vss out vth strobe q                          sa_latch
+xsw    vdd vss a b inp out vg_amp vth vth_s cal rz ib_cal cal_switch
+xlatch vdd vss out vth_s strobe q                        sa_latch
 xsu    vdd vss vg a b ib_su cal core_ok                  startup
 
 * wire load estimates, logic to analog

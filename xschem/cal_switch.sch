@@ -8,6 +8,7 @@ T {control inverters} 0 -440 0 0 0.4 0.4 {}
 T {input select} 600 -440 0 0 0.4 0.4 {}
 T {loop and zeroing switches} 1540 -440 0 0 0.4 0.4 {}
 T {threshold replica of the bias copy} 2460 -440 0 0 0.4 0.4 {}
+T {threshold sample} 3000 -440 0 0 0.4 0.4 {}
 C {iopin.sym} -60 -360 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -60 300 0 1 {name=p2 lab=vss}
 C {iopin.sym} 640 -60 0 1 {name=p3 lab=a}
@@ -16,6 +17,7 @@ C {iopin.sym} 1030 120 0 0 {name=p5 lab=inp}
 C {iopin.sym} 1970 120 0 0 {name=p6 lab=out}
 C {iopin.sym} 1580 -60 0 1 {name=p7 lab=vg}
 C {iopin.sym} 2560 40 0 1 {name=p8 lab=vth}
+C {iopin.sym} 3180 120 0 0 {name=p12 lab=vth_s}
 C {iopin.sym} 0 0 0 1 {name=p9 lab=cal}
 C {iopin.sym} 300 0 0 1 {name=p10 lab=rz}
 C {iopin.sym} 2780 20 0 0 {name=p11 lab=ib}
@@ -70,11 +72,18 @@ for matching} 2800 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2620 150 0 1 {name=MN2 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {1:1 copy, sinks the
 replica current} 2480 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 0 2 0 {name=MSS_P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {as MSZ_P, so vth_s
+takes the charge
+that out takes} 3000 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3260 0 0 0 {name=MSS_N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {as MSZ_N} 3300 -100 0 0 0.2 0.2 {}
 
 N -60 -360 100 -360 {}
 N 100 -360 400 -360 {}
 N 400 -360 1030 -360 {}
 N 1030 -360 1970 -360 {}
+N 1970 -360 3000 -360 {}
 
 N -60 300 100 300 {}
 N 100 300 400 300 {}
@@ -84,6 +93,7 @@ N 1510 300 2430 300 {}
 N 2430 300 2600 300 {}
 N 2600 300 2780 300 {}
 N 2780 300 2920 300 {}
+N 2920 300 3400 300 {}
 
 N 0 0 60 0 {}
 N 60 -100 60 0 {}
@@ -191,3 +201,19 @@ N 2780 120 2780 80 {}
 N 2780 80 2780 20 {}
 N 2780 150 2780 180 {}
 N 2780 180 2780 300 {}
+
+N 2600 -60 3080 -60 {}
+N 3080 -60 3080 -30 {}
+N 3080 -60 3280 -60 {}
+N 3280 -60 3280 -30 {}
+N 3080 30 3080 60 {}
+N 3080 60 3180 60 {}
+N 3180 60 3280 60 {}
+N 3280 60 3280 30 {}
+N 3180 60 3180 120 {}
+N 3080 0 3000 0 {}
+N 3000 0 3000 -360 {}
+N 3280 0 3400 0 {}
+N 3400 0 3400 300 {}
+C {lab_pin.sym} 3120 0 0 1 {name=l14 lab=rz_b}
+C {lab_pin.sym} 3240 0 0 0 {name=l15 lab=rz}

@@ -9,7 +9,7 @@ T {buffers and set-reset latch, q holds while clk is low} 1280 -460 0 0 0.4 0.4 
 C {iopin.sym} -240 -340 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -240 420 0 1 {name=p2 lab=vss}
 C {iopin.sym} 160 140 0 1 {name=p3 lab=inp}
-C {iopin.sym} 1000 120 0 1 {name=p4 lab=inn}
+C {iopin.sym} 1000 140 0 1 {name=p4 lab=inn}
 C {iopin.sym} 420 300 0 1 {name=p5 lab=clk}
 C {iopin.sym} 1960 -300 0 0 {name=p6 lab=q}
 
@@ -23,15 +23,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 160 260 0 0 {name=C1 model=cap_mim_m3_1 W=11 L
 T {0.25 pF MIM, about ten times
 the amplifier output, so the
 kickback moves out as far
-as it moves inn_gate} -230 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 820 230 0 0 {name=C2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-T {equal to C1} 700 285 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 220 0 1 {name=R[8:1] W=0.69 L=157.9 mult=1 model=res_high_po spiceprefix=X}
-T {8 x 75 kohm, the MR degeneration
-unit: 150 ns with C2 hides vth
-from the decision (under 30 ns)
-and settles in the 1.5 us before
-the next strobe} 1060 200 0 0 0.2 0.2 {}
+as it moves inn} -230 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 230 0 0 {name=C2 model=cap_mim_m3_1 W=11 L=11.5 MF=1 spiceprefix=X}
+T {C1 and 11 fF more for the
+amplifier and switch drains
+on out, so the rz charge
+moves both inputs alike} 860 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 300 0 0 {name=M0 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {long, tens of uA,
 soft kickback} 495 345 0 0 0.2 0.2 {}
@@ -103,8 +100,7 @@ N 360 420 480 420 {}
 N 480 420 600 420 {}
 N 600 420 820 420 {}
 N 820 420 880 420 {}
-N 880 420 1040 420 {}
-N 1040 420 1360 420 {}
+N 880 420 1360 420 {}
 N 1360 420 1660 420 {}
 N 1660 420 1900 420 {}
 N 1900 420 2100 420 {}
@@ -145,17 +141,11 @@ N 600 140 600 420 {}
 N 720 -20 880 -20 {}
 N 880 -20 880 420 {}
 N 760 140 820 140 {}
-C {lab_wire.sym} 790 140 0 0 {name=l17 lab=inn_gate}
+N 820 140 1000 140 {}
 N 820 140 820 200 {}
 N 820 260 820 420 {}
 N 160 140 160 230 {}
 N 160 290 160 420 {}
-N 1000 190 1000 150 {}
-C {lab_pin.sym} 1000 150 0 1 {name=l18 lab=inn,rg[7:1]}
-N 1000 250 1000 290 {}
-C {lab_pin.sym} 1000 290 0 1 {name=l19 lab=rg[7:1],inn_gate}
-N 1020 220 1040 220 {}
-N 1040 220 1040 420 {}
 
 N 280 -220 280 -120 {}
 N 280 -120 280 -20 {}
