@@ -18,10 +18,11 @@ INTEGRATE_US = 1.0
 # in mV of out.
 WRONG_MARGIN_MV = 10.0
 
-# Kickback and the start of out against the threshold are taken near
-# balance, because out couples a fraction of its swing into the other input
-# through the latch tail. Decision time is taken away from the threshold
-# itself, where the latch may hang for as long as it likes.
+# Kickback, the start of out against the threshold and the drift of the
+# threshold are taken near balance, because out couples a fraction of its
+# swing into the other input through the latch tail. Decision time is taken
+# away from the threshold itself, where the latch may hang for as long as it
+# likes.
 KICK_WINDOW_MV = 10.0
 DECIDE_MARGIN_MV = 1.0
 
@@ -141,7 +142,7 @@ def figures(rows):
         "wrong_decisions":  len(wrong),
         "extra_flips":      flips(up) + flips(down) - 2,
         "start_mv":         worst([row["start_mv"] for row in near]),
-        "drift_mv":         worst([row["drift_mv"] for row in rows]),
+        "drift_mv":         worst([row["drift_mv"] for row in near]),
         "kick_out_mv":      max(row["kick_out_mv"] for row in near),
         "kick_inn_mv":      max(row["kick_inn_mv"] for row in near),
         "decide_ns":        max(row["decide_ns"] for row in clear),

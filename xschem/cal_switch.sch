@@ -53,9 +53,10 @@ at every corner} 1540 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 0 2 1 {name=MSG_P L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {as MSB_P, conducts
 near 1.2 V at ff} 1760 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2280 0 0 0 {name=MSZ_N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {minimum size, small
-injection on out} 2200 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 0 0 0 {name=MSZ_N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {minimum size, small injection
+on out, lvt to stay on with
+vth near 0.7 V at ss cold} 2200 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2120 0 2 0 {name=MSZ_P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {minimum size, cancels
 the MSZ_N injection} 1990 -130 0 0 0.2 0.2 {}
@@ -76,7 +77,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 3100 0 2 0 {name=MSS_P L=0.15 W=0.42 nf=1 mult=1 
 T {as MSZ_P, so vth_s
 takes the charge
 that out takes} 3000 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3260 0 0 0 {name=MSS_N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3260 0 0 0 {name=MSS_N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {as MSZ_N} 3300 -100 0 0 0.2 0.2 {}
 
 N -60 -360 100 -360 {}

@@ -40,6 +40,7 @@ vvg   vg 0 {vgate}
 * test currents, zero except in the resistance runs
 iin   vss inp dc 0
 iout  vss out dc 0
+isam  vss vth_s dc 0
 
 * ----------------------------------------------------------------------------
 * Controls through kit buffers
@@ -52,11 +53,13 @@ rrz   rz_src rz_in 1k
 xbcal cal_in vss vss vdd vdd cal sky130_fd_sc_hd__buf_2
 xbrz  rz_in vss vss vdd vdd rz sky130_fd_sc_hd__buf_2
 
-xdut  vdd vss a b inp out vg vth cal rz ib cal_switch
+xdut  vdd vss a b inp out vg vth vth_s cal rz ib cal_switch
 
 * out load, 0.3 pF of kit capacitor for the latch's input capacitor and the
 * amplifier output
 xcout out vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 mf=1 m=1
+* the same on vth_s, for the latch's C2 that balances out
+xcsam vth_s vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 mf=1 m=1
 * amplifier input pair gate on inp, wire load estimate
 cinp  inp vss 20f
 
@@ -91,19 +94,27 @@ op
 let ron_rz_kohm = (v(out) - v(vth))/1u/1000
 print ron_rz_kohm
 alter iout dc=0
+alter isam dc=1u
+op
+let ron_sample_kohm = (v(vth_s) - v(vth))/1u/1000
+print ron_sample_kohm
+alter isam dc=0
 alter vcal dc=0
 alter vrz dc=0
 
-* injection on out when rz falls
-save out vth cal rz
+* injection on out when rz falls, against vth and against the sample
+save out vth vth_s cal rz
 option trtol=1
 tran 0.1n 3u 0 0.1n
 meas tran before find v(out) at=1.49u
 meas tran vth_before find v(vth) at=1.49u
 meas tran after find v(out) at=1.7u
 meas tran vth_after find v(vth) at=1.7u
+meas tran sample_before find v(vth_s) at=1.49u
+meas tran sample_after find v(vth_s) at=1.7u
 let inject_mv = 1000*((after - vth_after) - (before - vth_before))
-print inject_mv
+let inject_sampled_mv = 1000*((after - sample_after) - (before - sample_before))
+print inject_mv inject_sampled_mv
 quit
 .endc
 
