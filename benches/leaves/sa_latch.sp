@@ -114,7 +114,7 @@ bsep  sep 0 v = abs(v(xdut.outl) - v(xdut.outr))
 set num_threads=1
 * The default truncation tolerance lets a step jump across the regeneration.
 option trtol=1
-save out vth vth_s q strobe sep
+save out vth_s q strobe sep
 let count = 4*nlevels
 let tstop = 2u*count
 tran 1n $&tstop 0 5n
