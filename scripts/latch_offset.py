@@ -130,6 +130,7 @@ def figures(rows):
     wrong = [row for row in rows
              if abs(row["swing_mv"]) > WRONG_MARGIN_MV and row["q"] != (row["drive_na"] > 0)]
 
+    # The search meets both kinds of step before it, so the worse sweep counts.
     return {
         "latch_offset_mv":  worst([rising["offset"], falling["offset"]]),
         "offset_up_mv":     rising["offset"],
