@@ -71,6 +71,28 @@ The gain holds at 70 dB only up to 1.09 V at that crossing, set by the folding
 source and PMOS cascode drops. VG of the core must stay below about 1.05 V
 there.
 
+1.7 Folding-stage noise and a latched state at 1.62 V
+----------------------------------------------------
+
+The thermal noise of the PMOS folding sources and the NMOS mirror made most
+of the output noise of the release (11.1). Both now carry res_high_po source
+degeneration: 40 kohm under MPF1 and MPF2, with MPB and the cascode-bias
+diode MPNC degenerated for the same drop, and five 75 kohm units under MNM1
+and MNM2, with MNNC raised by the same drop so that the NMOS cascodes keep
+their headroom. The PMOS cascode bias pc is unchanged, so MPF gives up
+0.09 V of VSD. The gain at VG holds 79 dB at ff, 85 C, 1.62 V, and the trim
+range at ss, -20 C, 1.62 V stays -16.1 to +16.2 mV (benches/blocks/amp_ac.sp
+and amp_trim.sp run by hand, schematic).
+
+A first sizing with 60 kohm under the folding sources latched at 1.62 V, ff,
+85 C. With VG low, the core's bias copies carry about 3.9 times their
+current, MPB behind 120 kohm could not pass MNP's 3.9 uA, pb fell to 35 mV
+and MPF was limited to 4.4 uA, so the tail and the DAC pulled fp and fn to
+0.13 V, the PMOS cascodes turned off and VG stuck at 22 mV with VREF at
+1.11 V (line regulation read -1270 mV/V in the psrr testbench at ff_hot). At
+40 kohm an operating point started from that state returns to the working
+one.
+
 2. DTMOST core and start-up
 ===========================
 
@@ -211,8 +233,8 @@ was read with ``read_liberty -lib``.
 
 The first StrongARM, with 16 um2 of input pair, never flipped on a 2 mV input
 because its kickback decided it. The pair was halved and the tail lengthened.
-Kickback is still 50 to 150 mV on the inputs. Because out (about 0.3 pF) and
-vth (about 1.5 pF) carry unequal capacitance, part of it is differential.
+Kickback is still 50 to 150 mV on the inputs. Because out and vth carry
+unequal capacitance, part of it is differential, which 3.9 removes.
 
 3.4 Latch hysteresis
 --------------------
@@ -253,6 +275,105 @@ ramp testbench prints the largest error of VREF from the done edge on
 at ff_hot, with the ready time at 37.5 us (``signoff sim
 signoff/dasrefcal.toml ramp --corner tt,ss_cold,ff_hot --samples 0 --at
 tramp=10u``, drawn leaves extracted).
+
+3.8 Residue of the search on one side of zero
+---------------------------------------------
+
+The search keeps the last code that the latch reads high, so it leaves the
+residue B - A anywhere in one step below zero, wherever the DAC's zero lies.
+One code steers 2 Iu between the folding nodes, so one unit Iu added to a
+single folding node moves every decision by half a step. trim_dac now has a
+centring unit, a copy of the DAC unit on the same bias, which sinks from fp
+while cal is high and from VDD otherwise, so the copy never stops and no
+charge reaches fp at RECLOSE. fp is the node that raises the final B - A:
+with the unit on fp a matched part at ff_hot went from code 31 (-0.28 mV) to
+code 32 (+0.42 mV) once the latch no longer leaned (3.9). The model's search
+takes every decision half a code low.
+
+The table gives B - A after calibration in the ramp testbench, 10 us ramp,
+matched part and five samples at each corner, schematic with dt_pair, r_ratio
+and in_pair extracted (``signoff sim signoff/dasrefcal.toml ramp --corner C
+--samples 5 --at tramp=10u``), in the order the fixes were made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - tt (mV)
+     - ss_cold (mV)
+     - ff_hot (mV)
+   * - Release (design notes 4.6)
+     - -0.41 to -0.08
+     - -0.57 to -0.23
+     - -0.57 to -0.10
+   * - Centring unit, release latch
+     - -0.28 to +0.22 (matched and seven samples)
+     - -0.22 (matched only)
+     - -0.31 to +0.21
+   * - Centring unit, latch with equal capacitors (3.9)
+     - +0.29 (matched only)
+     - +0.21 (matched only)
+     - -0.10 to +0.51
+   * - Centring unit, sampled threshold (3.9)
+     - -0.14 to +0.36
+     - -0.06 to +0.27
+     - -0.31 to +0.42
+
+With the release latch the residues still leaned negative, and with the
+first fix of the latch they leaned positive by about half a step at ff_hot,
+so the latch had been hiding a systematic part of the opposite sign. The
+sampled threshold of 3.9 removed it at ff_hot. At tt and ss_cold the mean of
+six runs is still about +0.15 mV, a quarter step. The latch testbench puts
+the latch's share at a few microvolts at the input when matched, so the
+remainder lies in the amplifier, whose recovery from the rail excursions of
+the early steps the latch testbench does not model. The row allows
+0.45 mV either side at every corner, and every run above is inside it.
+
+3.9 Latch kickback and the threshold it compares with
+-----------------------------------------------------
+
+The StrongARM compared out, the high-impedance amplifier output, with vth,
+the replica diode. Its kickback (a few hundred millivolts, mostly common mode
+from the tail through the input pair's gate capacitance) landed on unequal
+nodes and became a difference. The leaf testbench of the release drove both
+inputs through equal sources and could not see it.
+
+benches/leaves/sa_latch.sp now drives out as the amplifier does: copies of the
+folded-cascode output devices fed by an ideal current, the threshold from the
+real cal_switch, and rz and the strobe from kit buffers at the logic's timing.
+Each level of the drive follows a swing step, up in one sweep and down in the
+other, and the threshold is found from the drive and referred to out through
+the measured slope, so that the zeroing switch's charge and any movement of
+the threshold count as offset, as they do in the search. latch_offset_mv is
+the worse of the two sweeps (scripts/latch_offset.py). The release latch
+reads -32.8 mV at tt on this testbench, with 44 mV of hysteresis.
+
+Three designs were tried.
+
+- Equal capacitors on both inputs (C1 on inp, C2 behind 600 kohm on inn).
+  out itself carried only about 26 fF, not the 0.3 pF of the plan, so the
+  capacitors made the kickback common mode. In the whole circuit, though,
+  out's larger capacitance now dumped its excursion of each step into VTH at
+  every rz. VTH sits behind about 330 kohm (the replica's degeneration), and
+  at ff_hot it was still moving by up to 80 mV during the next integration.
+  The zeroing switch also left out 3 to 7 mV above vth when it opened,
+  against about 35 mV of swing for half a step. The residues leaned positive.
+- The threshold sampled: a copy of the zeroing switch, driven by rz, from vth
+  to a new port vth_s, and the latch compares out with vth_s. Both nodes are
+  equal at the moment rz opens, both take the same switch charge, and VTH's
+  later relaxation does not reach the decision. C2 carries 11 fF more than C1
+  for the amplifier's and the switches' drains on out.
+- At ss_cold VTH rests near 0.62 V, where the standard NMOS of the zeroing
+  switch barely conducts and its PMOS is off, so out started 3.4 mV above
+  vth_s after a high swing (latch_offset -4.1 mV, hysteresis 4.8 mV,
+  matched). Both switches now use an lvt NMOS of minimum size: +0.72 mV and
+  no hysteresis.
+
+Over 10 samples at each corner the latch testbench gives -8.2 to +5.0 mV
+with seed 1 and -5.7 to +3.6 mV with seed 2 (``signoff sim
+signoff/dasrefcal.toml sa_latch --corner tt,ss_cold,ff_hot --samples 10``,
+schematic), against the row's 10 mV either side. Out swings about 35 mV for
+half a step at the input, so 10 mV is about 0.1 mV at the input.
 
 4. Whole circuit
 ================
@@ -1284,3 +1405,162 @@ The output resistance is R3 and moves with the resistor corner, not with
 mismatch (its sigma is under 0.1 kohm), so its least margin, 4%, is at the
 crossing ff, 85 C, 1.62 V, where the resistors are high. The crossings
 configuration now holds both rows, as it holds the locked ones.
+
+11. Output noise and the vref filter
+====================================
+
+11.1 Where the noise comes from
+-------------------------------
+
+The model testbench now runs .noise with one summary point, writes the noise
+plot and integrates every device's density from 0.1 Hz to 1 MHz
+(model/noise.py). The sum must equal ngspice's onoise_total within 3%. The
+devices of an extracted leaf count as one contributor under the leaf's name.
+
+At the release the folding stage's sources and the out-of-loop MP3 and RS3
+made most of the 174 uV at tt. With the folding stage degenerated (1.7) and
+the filter of 11.2, the table gives the largest contributors at each corner
+(``signoff sim signoff/dasrefcal.toml model --corner tt,ss_cold,ff_hot``,
+schematic with dt_pair, r_ratio and in_pair extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor (uV rms, thermal / flicker)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Input pair (in_pair)
+     - 63.4 (57.5 / 26.7)
+     - 55.2 (49.2 / 25.2)
+     - 72.9 (67.0 / 28.8)
+   * - Resistor array (r_ratio)
+     - 35.7
+     - 32.8
+     - 38.6
+   * - DAC units
+     - 28.0
+     - 23.2
+     - 33.4
+   * - RS2, degeneration of MP2
+     - 23.4
+     - 22.4
+     - 24.1
+   * - Total
+     - 97.9
+     - 86.3
+     - 111.4
+
+The input pair now dominates. Its thermal noise is about 30 nV/rtHz at the
+input at 1 uA a side, and the loop carries it to VREF with the gain of about
+6 up to the loop's bandwidth and the filter's pole, both near 70 kHz.
+
+11.2 The filter and the settling rows
+-------------------------------------
+
+The filter CF on vref is outside the loop, so it does not move the phase
+margin, but VREF must settle through R3 x CF. At every power-up the preset
+holds VREF about 8% high until three cycles before the search, VG is held
+during the search, and the loop has the 16 cycles of RECLOSE to settle.
+Row done_settled asks for 0.5% at done and row final_settled for no more
+than 0.05% of movement over the last 5 us of the ramp testbench, 7 to 12 us
+after done. The table gives the matched ramp at each size (``signoff sim
+signoff/dasrefcal.toml ramp --corner tt,ss_cold,ff_hot --samples 0 --at
+tramp=10u`` and the model testbench, with CH at eight units).
+
+.. list-table::
+   :header-rows: 1
+
+   * - CF units (2.5 pF each)
+     - Error at done, tt / ss_cold / ff_hot (%)
+     - Movement over the last 5 us, tt / ss_cold / ff_hot (%)
+     - Noise at ff_hot (uV)
+   * - 5
+     - 0.27 / 0.20 / 0.25
+     - 0.036 / 0.030 / 0.029
+     - 106.4
+   * - 7
+     - 0.37 / 0.47 / 0.23
+     - 0.053 / 0.079 / 0.029
+     - 98.6
+   * - 9
+     - 0.55 / 0.35 / not run
+     - 0.085 / 0.067 / not run
+     - 93.8
+
+The seven-unit runs also carried two changes that were later taken back, a
+start-up whose pull-down released 3 us after core_ok (11.3) and a preset that
+left two cycles earlier in SETTLE, so they read somewhat worse than the
+filter alone would. Five units hold both rows with margin, so CF is five
+units, 12.4 pF, a time constant of 2.1 to 2.9 us with R3 and the 2 pF load.
+
+11.3 Start-up at the crossing
+-----------------------------
+
+With the filter, start-up at ff, 85 C, 1.62 V after a 10 us ramp took
+22.8 us matched and 21.2 to 24.2 us over four samples, against the limit of
+20 us (``signoff sim`` of sweeps/crossings.toml, ``startup --corner ff_hot_lv
+--samples 4 --at tramp=10u``). The pull-down dragged VG to about 0.15 V
+before core_ok rose, the core's current overshot and charged the filter to
+about 1.1 V, and VREF then fell with the filter's time constant while VG
+crept its last 50 mV with the loop's time constant of about 5 us.
+
+Three changes were tried.
+
+- A wide regular-VT PMOS diode from VDD to VG, switched in while the
+  pull-down is on, stops VG about 0.05 to 0.2 V below its working level, and
+  a release delayed about 3 us after core_ok by an RC. The delay held the
+  pull-down on through the first cycles of SETTLE, which left less time for
+  the loop before the search (11.2), and at ff_hot_lv the start-up still took
+  23 to 25 us. The switch, 4/0.15 um, also leaked 2.7 nA into VG at ff,
+  85 C, which the loop answered with 0.12 mV of input offset and 0.65 mV of
+  VREF that the calibration does not see (model testbench, vref_err_mv 0.65
+  against 0.08). The delay was dropped and the switch is now 8/0.5 um, 17 fA.
+- The clamp alone with CH at eight units: 22.7 to 23.6 us. The loop was too
+  slow to bring VG up.
+- The clamp with CH at four or six units (10 or 15 pF), which raises the
+  loop's crossing at ff_hot_lv from 30 to 48 kHz at four units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CH units
+     - Start-up at ff_hot_lv, 4 samples (us)
+     - Noise, tt / ff_hot (uV)
+     - Phase margin, tt / ss_cold / ff_hot (deg)
+   * - 8, no clamp
+     - 21.2 to 24.2
+     - 93.6 / 106.4
+     - 98.4 / 102.1 / 94.7
+   * - 8, clamp
+     - 22.7 to 23.6
+     - not run
+     - not run
+   * - 6, clamp
+     - 16.5 to 17.5
+     - 97.9 / 111.4
+     - 93.7 / 96.7 / 90.9
+   * - 4, clamp
+     - 12.6 to 12.9
+     - 104.9 / 119.5
+     - 87.8 / 89.8 / 86.3
+
+Halving CH also widens the band in which the loop carries the input pair's
+noise. Six units keep the start-up at the crossing 2.5 us under its limit
+and the noise at tt under 100 uV. The plan's reason for 20 pF of CH, the
+phase margin at ss_cold (4.1), no longer binds: the margin is 90.9 degrees
+or more at every corner.
+
+11.4 What remains
+-----------------
+
+At ff_hot the noise is 111.4 uV against the budget of 100 uV, and the row is
+listed in signoff/pending with three attempts: a larger filter (11.2), which
+breaks the settling rows, the start-up changes of 11.3, which trade noise for
+start-up time, and a tail of 3 uA in place of 2 uA with the DAC unit scaled to
+keep the step, which gave 100.8 uV at ff_hot with CH at eight units and was
+not kept because the model then disagreed with the transistors by 42 mV at
+code 100000, a state not yet understood. The input pair's thermal noise sets
+the floor. A lower figure needs more current in the pair, with the folding
+stage rebiased for it, or a calibration timeline that leaves the filter more
+time.

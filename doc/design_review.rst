@@ -282,3 +282,55 @@ run that now covers it.
      - The plot takes the corner from the run's deck and the netlist of each
        leaf from the run's cells, as the datasheet plots do.
      - Tests of the run banner and of the leaf sources (tests/test_plots.py)
+   * - W1
+     - A search that keeps the last code read high left every residue of the
+       release on one side of zero (-0.57 to -0.08 mV), and a fresh draw at
+       ff_hot reached -0.83 mV, beyond one step.
+     - high
+     - One DAC unit from the same mirror copy into fp while cal is high, half
+       of the current a code moves, so every decision is taken half a step
+       low (design notes 3.8). The systematic parts found on the way (the
+       latch's kickback, the zeroing switch's charge and the threshold's
+       relaxation) are removed by W2's fix.
+     - Row offset_residual at -0.45 to 0.45 mV, 5 samples at every corner
+   * - W2
+     - The latch saw out (high impedance) against vth (a replica behind
+       about 330 kohm), so its kickback was differential, and the latch
+       testbench drove both inputs alike.
+     - medium
+     - Equal capacitors on both latch inputs, and the threshold sampled onto
+       vth_s by a copy of the zeroing switch, so both inputs start from the
+       same level with the same switch charge (design notes 3.9).
+     - Row latch_offset, 10 samples at every corner, from the latch testbench
+       that drives out as the amplifier does
+   * - W3
+     - The output noise was 174 uV rms at tt, four fifths thermal noise of
+       the folding stage and of the out-of-loop MP3 and RS3.
+     - medium
+     - Folding sources and NMOS mirror degenerated, a five-unit MIM filter
+       on vref (design notes 1.7 and 11). The model testbench prints the
+       densities and the five largest contributors.
+     - Row noise at 100 uV, met at tt and ss_cold and listed in
+       signoff/pending at ff_hot with its three attempts
+   * - P1
+     - Half a DAC unit would move the decisions by a quarter step, because
+       one code moves 2 Iu.
+     - high
+     - One whole unit, on fp, the node that raises the final B - A.
+     - Row offset_residual; model search with the centring (tests/test_model.py)
+   * - P2
+     - Quieter sources alone left about 139 uV.
+     - high
+     - Both means together: degeneration and the vref filter.
+     - Row noise
+   * - P3
+     - A large filter leaves VREF moving at done, and the ramp testbench took
+       its final value while VREF still moved.
+     - high
+     - The filter is held at five units (12.4 pF); the ramp testbench prints
+       how far VREF moved over its last 5 us. The filter also slowed the
+       start-up at ff, 85 C, 1.62 V to 21 to 24 us, so the pull-down of VG is
+       clamped a little below its working level and CH is six units instead
+       of eight (design notes 11.3).
+     - Rows done_settled and final_settled, 5 samples at every corner; row
+       startup at the crossings (sweeps/crossings.toml)

@@ -84,7 +84,11 @@ def integrate_power(freq, density):
 # ----------------------------------------------------------------------------
 
 def device_name(name):
-    """Instance path of the kit device behind a total, vector index dropped."""
+    """Instance path of the kit device behind a total, vector index dropped.
+
+    The extractor names the devices of a drawn leaf x0, x1 and so on, so those
+    of one extracted leaf count as one contributor under the leaf's path.
+    """
     for prefix in ("onoise.m.", "onoise_r.", "onoise."):
         if name.startswith(prefix):
             path = name[len(prefix):]
@@ -93,7 +97,8 @@ def device_name(name):
         path = name[len("onoise_"):]
     if "." in path:
         path = path.rsplit(".", 1)[0]
-    return re.sub(r"\[\d+\]$", "", path)
+    path = re.sub(r"\[\d+\]$", "", path)
+    return re.sub(r"\.x\d+$", "", path)
 
 
 def breakdown(names, values, onoise_total):

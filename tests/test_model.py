@@ -350,3 +350,13 @@ def test_breakdown_ranks_the_larger_device_first_in_either_order():
     total = np.sqrt(9 * (MPF_THERMAL + MPF_FLICKER) + RS3_THERMAL)
     result = noise.breakdown(names, louder, total)
     assert [row["name"] for row in result["devices"]] == ["xdut.xamp.xstage.xmpf1", "xdut.xcore.xmirror.xrs3"]
+
+# Devices of an extracted leaf carry the extractor's names x0, x1 and so on.
+@pytest.mark.parametrize("name, device", [
+    ("onoise.m.xdut.xamp.xpair.x12.msky130_fd_pr__nfet_01v8", "xdut.xamp.xpair"),
+    ("onoise_r.xdut.xcore.xratio.x48.rbody", "xdut.xcore.xratio"),
+    ("onoise.m.xdut.xamp.xstage.xmpf1.msky130_fd_pr__pfet_01v8", "xdut.xamp.xstage.xmpf1"),
+    ("onoise_r.xdut.xcore.xmirror.xrs3[2].rbody", "xdut.xcore.xmirror.xrs3"),
+])
+def test_device_names_group_extracted_leaves_and_vectors(name, device):
+    assert noise.device_name(name) == device

@@ -28,8 +28,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 1740 -240 0 1 {name=MPC1 L=1 W=8 nf=2 mult=1 mode
 C {sky130_fd_pr/pfet_01v8.sym} 2140 -240 0 0 {name=MPC2 L=1 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 -20 0 1 {name=MNC1 L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2140 -20 0 0 {name=MNC2 L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1740 160 0 1 {name=MNM1 L=16 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2140 160 0 0 {name=MNM2 L=16 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 160 0 1 {name=MNM1 L=8 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2140 160 0 0 {name=MNM2 L=8 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 1500 -510 0 0 {name=l1 lab=pb}
 C {lab_wire.sym} 1400 -180 0 0 {name=l2 lab=pc}
 C {lab_wire.sym} 960 -330 0 0 {name=l3 lab=pcm}
@@ -117,8 +117,9 @@ slows start-up.} 1440 -470 0 0 0.2 0.2 {}
 T {cascode, wide
 for low VSG} 1440 -280 0 0 0.2 0.2 {}
 T {NMOS cascode} 1440 -40 0 0 0.2 0.2 {}
-T {mirror, 128 um2
-for matching} 1440 150 0 0 0.2 0.2 {}
+T {mirror, 32 um2; at 128 um2
+its gate behind RM settled in
+0.8 us and leaned the search} 1440 150 0 0 0.2 0.2 {}
 T {2.25 uA, matched
 to MPF1} 2300 -440 0 0 0.2 0.2 {}
 T {PMOS cascode} 2300 -270 0 0 0.2 0.2 {}
