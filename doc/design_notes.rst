@@ -322,12 +322,23 @@ and in_pair extracted (``signoff sim signoff/dasrefcal.toml ramp --corner C
 With the release latch the residues still leaned negative, and with the
 first fix of the latch they leaned positive by about half a step at ff_hot,
 so the latch had been hiding a systematic part of the opposite sign. The
-sampled threshold of 3.9 removed it at ff_hot. At tt and ss_cold the mean of
-six runs is still about +0.15 mV, a quarter step. The latch testbench puts
-the latch's share at a few microvolts at the input when matched, so the
-remainder lies in the amplifier, whose recovery from the rail excursions of
-the early steps the latch testbench does not model. The row allows
-0.45 mV either side at every corner, and every run above is inside it.
+sampled threshold of 3.9 removed it. The runs of the last row were made
+before the folding stage was degenerated for noise (1.7). With the
+degeneration every residue leaned positive again, +0.20 to +0.52 mV over the
+matched part and two samples at each corner, and tt sample 2 left the row.
+
+The cause was the NMOS mirror of the folding stage. Its gates, 2 pF at
+128 um2 a device, now sit behind the diode's 375 kohm of degeneration, so
+they settle with a time constant of about 0.8 us. A trial bit moves DAC
+current from fp to fn. The out side takes its share at once, while the
+mirrored share follows the slow gate, so during the integration, which ends
+1.5 us after the trial was set, out receives less than the full step of
+current in the direction of the new bit, about a sixth of a step for a bit
+just set. MNM1 and MNM2 are now 4/8 um (32 um2), which settles four times
+faster. At tt the same samples moved from +0.30 and +0.52 mV (code 32) to
+-0.15 and +0.06 mV (code 31), and the noise and the phase margin were
+unchanged (``signoff sim`` of a copy with the smaller mirror, ``ramp
+--corner tt --samples 2 --at tramp=10u`` and ``model loop``).
 
 3.9 Latch kickback and the threshold it compares with
 -----------------------------------------------------
