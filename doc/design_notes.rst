@@ -338,7 +338,10 @@ just set. MNM1 and MNM2 are now 4/8 um (32 um2), which settles four times
 faster. At tt the same samples moved from +0.30 and +0.52 mV (code 32) to
 -0.15 and +0.06 mV (code 31), and the noise and the phase margin were
 unchanged (``signoff sim`` of a copy with the smaller mirror, ``ramp
---corner tt --samples 2 --at tramp=10u`` and ``model loop``).
+--corner tt --samples 2 --at tramp=10u`` and ``model loop``). In a clean
+``.ci/run`` of that state, stopped for 6.7 after 27 of the 30 samples of row
+sigma, B - A read -0.22 to +0.35 mV at tt with a mean of +0.006 mV, so the
+residue is centred.
 
 3.9 Latch kickback and the threshold it compares with
 -----------------------------------------------------
@@ -859,6 +862,19 @@ sign-off bench now runs the testbench with +figures_only, which ends the run
 normally after the counts are printed, and row logic_bench reads 26 failures
 under the fault. ``make logic-test`` still runs without the argument and fails
 on any count.
+
+6.7 A free node in the DC sweeps
+--------------------------------
+
+The sampled threshold vth_s (3.9) has no DC path while rz is low. In the
+first whole run with it, the tc sweep at ss_cold put six of its 22 points
+near 0.58 V instead of 0.648 V, and the box TC read 1150 ppm/C. At those
+points the solver had left vth_s near 0 V and the loop in a state that no
+transient reaches. A 1 Gohm resistor from vth_s to vth in a copy of the sweep
+deck put every point back on the curve. The tc sweep deck and the psrr
+testbench, whose line regulation is a DC sweep of VDD, now use
+``.options rshunt=1e12``, which ties every node to ground through 1e12 ohm
+(1 pA at 1 V). The same sweep by hand then lies on the curve at every point.
 
 7. Drawn leaves
 ===============

@@ -49,23 +49,23 @@ mismatch samples are given where a row has them.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| VREF after calibration, 10 and 100 us ramps (V) | 0.585 to 0.715 | 0.6489 | 0.6465 to 0.6467 | 0.6529 | extracted core |
-| VREF at code 100000, before calibration (mV) | | 652.2 | 649.3 | 656.9 | model |
-| Model against transistors (mV) | 2 or less | 0.069 | 0.012 | 0.084 | model and extracted core |
-| VREF sigma before calibration (mV) | | 3.83 | 3.79 | 3.88 | model |
+| VREF after calibration, 10 and 100 us ramps (V) | 0.585 to 0.715 | 0.6521 | 0.6491 to 0.6493 | 0.6568 | extracted core |
+| VREF at code 100000, before calibration (mV) | | 652.0 | 649.1 | 656.7 | model |
+| Model against transistors (mV) | 2 or less | 0.068 | 0.011 | 0.078 | model and extracted core |
+| VREF sigma before calibration (mV) | | 2.44 | 2.43 | 2.49 | model |
 | VREF sigma after calibration (mV) | 3 or less | 1.51 (30 samples) | | | extracted core |
 | VREF sigma after calibration (mV) | | 1.75 | 1.76 | 1.77 | model |
 | Temperature coefficient, box, -20 to 85 C (ppm/C) | 80, stretch 40 | 18.8 | 36.3 | 26.5 | extracted core |
 | Temperature coefficient, 8 samples (ppm/C) | 80 | 16.4 to 28.3 | | | extracted core |
 | Calibration done after the ramp end (us) | 50 | 37.5 | 37.5 | 37.5 | extracted core |
 | Start-up within 1% after the ramp end, 4 samples (us) | 20 | 0 to 2.8 | 12.2 to 13.5 | 7.8 to 8.9 | extracted core |
-| Supply current after calibration (uA) | 40 | 22.4 | 19.9 | 26.2 | extracted core |
+| Supply current after calibration (uA) | 40 | 22.3 | 19.7 | 26.0 | extracted core |
 | Phase margin, 10 samples (deg) | 45 | 99.1 to 99.8 | 103.1 to 104.2 | 95.3 to 95.7 | extracted core |
 | Supply rejection at 1 kHz, 10 samples (dB) | 40 | 56.4 to 71.1 | 55.0 to 61.9 | 58.9 to 73.9 | extracted core |
 | Line regulation, 1.62 to 1.98 V at DC, 10 samples (mV/V) | -5 to 5 (own) | -1.50 to -0.23 | -1.78 to -0.27 | -1.08 to -0.002 | extracted core |
 | Output resistance at 1 kHz, 10 samples (kohm) | 200 (own) | 162.5 to 162.8 | 180.1 to 180.4 | 143.9 to 144.2 | extracted core |
 | Input offset left after calibration, 5 samples (mV) | -0.7 to 0.7 | -0.41 to -0.08 | -0.57 to -0.23 | -0.57 to -0.10 | extracted core |
-| Output noise, 0.1 Hz to 1 MHz (uV rms, estimate from .noise) | | 173 | 160 | 186 | extracted core |
+| Output noise, 0.1 Hz to 1 MHz (uV rms, estimate from .noise) | 100 (own; unmet at ff_hot, signoff/pending) | 97.3 | 85.7 | 110.8 | extracted core |
 | Logic: routing violations, setup and hold slack (ns) | 0, 0 or more | 0, 297.6, 0.113 | | | OpenROAD flow, slow and fast Liberty |
 
 ## 3. Datasheet
