@@ -318,6 +318,10 @@ and in_pair extracted (``signoff sim signoff/dasrefcal.toml ramp --corner C
      - -0.14 to +0.36
      - -0.06 to +0.27
      - -0.31 to +0.42
+   * - The same, folding stage degenerated, NMOS mirror at 32 um2 (see below)
+     - -0.22 to +0.35 (27 samples)
+     - -0.11 to +0.24
+     - -0.20 to +0.37 (matched and one sample)
 
 With the release latch the residues still leaned negative, and with the
 first fix of the latch they leaned positive by about half a step at ff_hot,
@@ -866,15 +870,31 @@ on any count.
 6.7 A free node in the DC sweeps
 --------------------------------
 
-The sampled threshold vth_s (3.9) has no DC path while rz is low. In the
+The sampled threshold vth_s (3.9) had no DC path while rz was low. In the
 first whole run with it, the tc sweep at ss_cold put six of its 22 points
 near 0.58 V instead of 0.648 V, and the box TC read 1150 ppm/C. At those
 points the solver had left vth_s near 0 V and the loop in a state that no
 transient reaches. A 1 Gohm resistor from vth_s to vth in a copy of the sweep
 deck put every point back on the curve. The tc sweep deck and the psrr
-testbench, whose line regulation is a DC sweep of VDD, now use
+testbench, whose line regulation is a DC sweep of VDD, were given
 ``.options rshunt=1e12``, which ties every node to ground through 1e12 ohm
-(1 pA at 1 V). The same sweep by hand then lies on the curve at every point.
+(1 pA at 1 V), and the same sweep by hand then lay on the curve. The next
+clean run still found four points off the curve at ss_cold (2838 ppm/C), so
+the option alone was not enough. The fix is in cal_switch: a second switch
+pair from vth to vth_s, of the same size, is on while cal is low, so vth_s
+follows vth outside the search and has a DC path in every DC analysis. When
+cal rises, rz is high for the first half cycle, so the charge of that pair
+lands while the sampling switch still holds vth_s to vth. The option is
+kept in both decks.
+
+With both, the tc sweep at ss_cold still put five points off the curve
+(1969 ppm/C, ``signoff sim signoff/dasrefcal.toml tc --corner
+tt,ss_cold,ff_hot --samples 0``), while tt (17.6 ppm/C) and ff_hot
+(31.0 ppm/C) lie on it. The off points spread from 0.58 to 0.71 V rather than
+sitting on one second state, which points to another node with no DC path in
+these changes. The next candidate is the source node of the start-up clamp
+between its switch, now 8/0.5 um and leaking femtoamperes, and its diode.
+Row tc at ss_cold is listed in signoff/pending until this is found.
 
 7. Drawn leaves
 ===============

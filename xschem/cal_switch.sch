@@ -79,6 +79,11 @@ takes the charge
 that out takes} 3000 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3260 0 0 0 {name=MSS_N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {as MSZ_N} 3300 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3540 0 2 0 {name=MSI_P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 0 0 0 {name=MSI_N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {on while cal is low, so that
+vth_s follows vth outside the
+search and has a DC path} 3480 -170 0 0 0.2 0.2 {}
 
 N -60 -360 100 -360 {}
 N 100 -360 400 -360 {}
@@ -218,3 +223,19 @@ N 3280 0 3400 0 {}
 N 3400 0 3400 300 {}
 C {lab_pin.sym} 3120 0 0 1 {name=l14 lab=rz_b}
 C {lab_pin.sym} 3240 0 0 0 {name=l15 lab=rz}
+N 3280 -60 3520 -60 {}
+N 3520 -60 3520 -30 {}
+N 3520 -60 3720 -60 {}
+N 3720 -60 3720 -30 {}
+N 3280 60 3520 60 {}
+N 3520 60 3520 30 {}
+N 3520 60 3720 60 {}
+N 3720 60 3720 30 {}
+N 3000 -360 3440 -360 {}
+N 3520 0 3440 0 {}
+N 3440 0 3440 -360 {}
+N 3400 300 3800 300 {}
+N 3720 0 3800 0 {}
+N 3800 0 3800 300 {}
+C {lab_pin.sym} 3560 0 0 1 {name=l16 lab=cal}
+C {lab_pin.sym} 3680 0 0 0 {name=l17 lab=cal_b}

@@ -137,18 +137,21 @@ kit flops and the latch decisions need (design notes 3.1 and 9).
 | psrr (AC, output resistance and a DC sweep of VDD) | 13 s |
 | flow (OpenROAD, calibration logic) | 1.7 min |
 
-A whole `.ci/run` on a clean clone of this release, in a new folder with the
-shared lock folder beside it, an empty HOME and only the system's python3 on
+No whole `.ci/run` of this release has been timed yet: the two clean runs of
+its changes were stopped, the first for the DC sweep fault of design notes
+6.7 and the second for its fix. A whole `.ci/run` on a clean clone of the
+previous release, in a new folder with the shared lock folder beside it, an empty HOME and only the system's python3 on
 PATH (`time bash .ci/run`), took 45.0 minutes of wall time and 335 CPU
 minutes (331.4 user, 3.2 system) on the eight cores with nothing else
 running, and ended with `SIGNOFF PASS` on every configuration, the locked
 limits compared; the times of one run above are the medians of that run.
-The same clean run of the earlier release took 32.1 minutes and 234
+The same clean run of the release before that took 32.1 minutes and 234
 CPU minutes; run side by side on this machine, one ramp testbench at tt of
 each release took the same CPU time per run, so the difference is the
 machine's pace and not the redrawn sheets (design notes section 9). It runs
 46 ramp, 18 startup and 11 tc transients, 66 loop and psrr runs, the model at
-three corners and the OpenROAD flow, besides the leaf configurations. CI aims
+three corners and the OpenROAD flow, besides the leaf configurations, and
+this release adds the latch testbench, 33 runs of about half a minute. CI aims
 at 30 minutes, so the time is listed in `signoff/pending`, and design notes
 section 9 gives its analysis and the attempts on it.
 
