@@ -45,7 +45,10 @@ r_ratio and in_pair are their netlists extracted from the Magic layout, and
 the other leaves are xschem schematics with the logic in kit cells, all in
 ngspice. Model figures come from the model testbench of the same run, whose
 parameters are fitted to block simulations at each corner. Ranges over
-mismatch samples are given where a row has them.
+mismatch samples are given where a row has them. No whole run of this
+release has finished yet, so rows marked earlier release keep the figures of
+the release before it, and the others come from the runs named in design
+notes 3.8 and 11 and from a clean run stopped after its ramp runs.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -53,20 +56,20 @@ mismatch samples are given where a row has them.
 | VREF at code 100000, before calibration (mV) | | 652.0 | 649.1 | 656.7 | model |
 | Model against transistors (mV) | 2 or less | 0.068 | 0.011 | 0.078 | model and extracted core |
 | VREF sigma before calibration (mV) | | 2.44 | 2.43 | 2.49 | model |
-| VREF sigma after calibration (mV) | 3 or less | 1.51 (30 samples) | | | extracted core |
+| VREF sigma after calibration (mV) | 3 or less | 1.51 (30 samples) | | | extracted core, earlier release |
 | VREF sigma after calibration (mV) | | 1.75 | 1.76 | 1.77 | model |
-| Temperature coefficient, box, -20 to 85 C (ppm/C) | 80, stretch 40 | 18.8 | 36.3 | 26.5 | extracted core |
-| Temperature coefficient, 8 samples (ppm/C) | 80 | 16.4 to 28.3 | | | extracted core |
+| Temperature coefficient, box, -20 to 85 C (ppm/C) | 80, stretch 40 | 17.6 | off-curve DC sweep, signoff/pending | 31.0 | extracted core |
+| Temperature coefficient, 8 samples (ppm/C) | 80 | 16.4 to 28.3 | | | extracted core, earlier release |
 | Calibration done after the ramp end (us) | 50 | 37.5 | 37.5 | 37.5 | extracted core |
-| Start-up within 1% after the ramp end, 4 samples (us) | 20 | 0 to 2.8 | 12.2 to 13.5 | 7.8 to 8.9 | extracted core |
+| Start-up within 1% after the ramp end, 4 samples (us) | 20 | 0 to 2.8 | 12.2 to 13.5 | 7.8 to 8.9 | extracted core, earlier release |
 | Supply current after calibration (uA) | 40 | 22.3 | 19.7 | 26.0 | extracted core |
-| Phase margin, 10 samples (deg) | 45 | 99.1 to 99.8 | 103.1 to 104.2 | 95.3 to 95.7 | extracted core |
-| Supply rejection at 1 kHz, 10 samples (dB) | 40 | 56.4 to 71.1 | 55.0 to 61.9 | 58.9 to 73.9 | extracted core |
-| Line regulation, 1.62 to 1.98 V at DC, 10 samples (mV/V) | -5 to 5 (own) | -1.50 to -0.23 | -1.78 to -0.27 | -1.08 to -0.002 | extracted core |
-| Output resistance at 1 kHz, 10 samples (kohm) | 200 (own) | 162.5 to 162.8 | 180.1 to 180.4 | 143.9 to 144.2 | extracted core |
-| Input offset left after calibration, 5 samples (mV) | -0.7 to 0.7 | -0.41 to -0.08 | -0.57 to -0.23 | -0.57 to -0.10 | extracted core |
+| Phase margin, 10 samples (deg) | 45 | 99.1 to 99.8 | 103.1 to 104.2 | 95.3 to 95.7 | extracted core, earlier release |
+| Supply rejection at 1 kHz, 10 samples (dB) | 40 | 56.4 to 71.1 | 55.0 to 61.9 | 58.9 to 73.9 | extracted core, earlier release |
+| Line regulation, 1.62 to 1.98 V at DC, 10 samples (mV/V) | -5 to 5 (own) | -1.50 to -0.23 | -1.78 to -0.27 | -1.08 to -0.002 | extracted core, earlier release |
+| Output resistance at 1 kHz, 10 samples (kohm) | 200 (own) | 162.5 to 162.8 | 180.1 to 180.4 | 143.9 to 144.2 | extracted core, earlier release |
+| Input offset left after calibration (mV) | -0.45 to 0.45 | -0.22 to 0.35 (27 samples) | -0.11 to 0.24 (5 samples) | -0.20 to 0.37 (matched and 1 sample) | extracted core |
 | Output noise, 0.1 Hz to 1 MHz (uV rms, estimate from .noise) | 100 (own; unmet at ff_hot, signoff/pending) | 97.3 | 85.7 | 110.8 | extracted core |
-| Logic: routing violations, setup and hold slack (ns) | 0, 0 or more | 0, 297.6, 0.113 | | | OpenROAD flow, slow and fast Liberty |
+| Logic: routing violations, setup and hold slack (ns) | 0, 0 or more | 0, 297.6, 0.113 | | | OpenROAD flow, slow and fast Liberty, earlier release |
 
 ## 3. Datasheet
 
