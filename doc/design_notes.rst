@@ -892,9 +892,8 @@ With both, the tc sweep at ss_cold still put five points off the curve
 tt,ss_cold,ff_hot --samples 0``), while tt (17.6 ppm/C) and ff_hot
 (31.0 ppm/C) lie on it. The off points spread from 0.58 to 0.71 V rather than
 sitting on one second state, which points to another node with no DC path in
-these changes. The next candidate is the source node of the start-up clamp
-between its switch, now 8/0.5 um and leaking femtoamperes, and its diode.
-Row tc at ss_cold is listed in signoff/pending until this is found.
+these changes. The start-up clamp of 11.3 was the cause: without it the
+sweep lies on the curve (35.6 ppm/C), and it was taken out.
 
 7. Drawn leaves
 ===============
@@ -1593,10 +1592,14 @@ Three changes were tried.
      - 87.8 / 89.8 / 86.3
 
 Halving CH also widens the band in which the loop carries the input pair's
-noise. Six units keep the start-up at the crossing 2.5 us under its limit
-and the noise at tt under 100 uV. The plan's reason for 20 pF of CH, the
-phase margin at ss_cold (4.1), no longer binds: the margin is 90.9 degrees
-or more at every corner.
+noise. Six units with the clamp kept the start-up at the crossing 2.5 us
+under its limit, but the clamp then left the DC sweep of the tc testbench at
+ss_cold off the working state (6.7): without the clamp the same sweep reads
+35.6 ppm/C on the curve, with it 1969 ppm/C, and with a 1 Gohm resistor from
+the clamp's source node to VDD still 108.6 ppm/C (``signoff sim`` of copies,
+``tc --corner ss_cold --samples 0``). The clamp was taken out and CH is back
+at eight units, so the start-up at the crossing stays over its limit and is
+listed in signoff/pending.
 
 11.4 What remains
 -----------------

@@ -329,8 +329,8 @@ run that now covers it.
      - high
      - The filter is held at five units (12.4 pF); the ramp testbench prints
        how far VREF moved over its last 5 us. The filter also slowed the
-       start-up at ff, 85 C, 1.62 V to 21 to 24 us, so the pull-down of VG is
-       clamped a little below its working level and CH is six units instead
-       of eight (design notes 11.3).
-     - Rows done_settled and final_settled, 5 samples at every corner; row
-       startup at the crossings (sweeps/crossings.toml)
+       start-up at ff, 85 C, 1.62 V to 21 to 24 us; a clamp of the pull-down
+       fixed that but broke the DC sweep at ss_cold and was taken out, so that
+       crossing is open (design notes 11.3).
+     - Rows done_settled and final_settled, 5 samples at every corner; the
+       crossing start-up is listed in signoff/pending

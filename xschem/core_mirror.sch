@@ -225,13 +225,10 @@ C {lab_pin.sym} -300 -280 0 0 {name=l33 sig_type=std_logic lab=vss}
 N -260 -310 -260 -350 {lab=vz}
 C {lab_wire.sym} -260 -330 0 0 {name=l34 sig_type=std_logic lab=vz}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} -260 -380 2 1 {name=CH[6:1] W=35 L=35 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -260 -380 2 1 {name=CH[8:1] W=35 L=35 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N -260 -410 -260 -440 {lab=vdd}
-T {6 x 2.5 pF to VDD, holds VG
-in calibration; 8 units made the
-loop too slow for start-up at
-ff, 85 C, 1.62 V, 4 raised the
-output noise by 10%} -160 -400 0 0 0.2 0.2 {}
+T {8 x 2.5 pF to VDD,
+holds VG in calibration} -160 -400 0 0 0.2 0.2 {}
 
 C {capa.sym} -360 -60 0 0 {name=CW_vg m=1 value=50f}
 N -360 -120 -360 -90 {lab=vg}

@@ -81,9 +81,6 @@ N 1240 -320 1840 -320 {}
 N 1840 -320 2080 -320 {}
 N 2080 -320 2520 -320 {}
 N 2520 -320 2640 -320 {}
-N 2640 -320 2820 -320 {}
-N 2820 -320 3100 -320 {}
-N 3100 -320 3140 -320 {}
 
 N -100 400 0 400 {}
 N 0 400 140 400 {}
@@ -98,10 +95,8 @@ N 1520 400 1640 400 {}
 N 1640 400 1840 400 {}
 N 1840 400 2080 400 {}
 N 2080 400 2200 400 {}
-N 2200 400 2380 400 {}
-N 2380 400 2520 400 {}
-N 2520 400 2600 400 {}
-N 2600 400 2740 400 {}
+N 2200 400 2520 400 {}
+N 2520 400 2740 400 {}
 N 2740 400 2960 400 {}
 
 N -100 -120 140 -120 {}
@@ -220,8 +215,7 @@ N 2520 -20 2520 170 {}
 N 2520 -20 2740 -20 {}
 C {lab_wire.sym} 2600 -20 0 0 {name=l9 lab=pd}
 N 2740 -20 2740 170 {}
-N 2740 -20 2780 -20 {}
-N 2780 -20 2900 -20 {}
+N 2740 -20 2900 -20 {}
 N 2900 -20 2900 200 {}
 N 2900 200 2920 200 {}
 N 2520 200 2520 230 {}
@@ -232,41 +226,3 @@ N 2960 200 2960 230 {}
 N 2960 230 2960 400 {}
 N 2960 170 2960 60 {}
 N 2960 60 3040 60 {}
-
-C {sky130_fd_pr/pfet_01v8.sym} 3080 -260 0 0 {name=MCS L=0.5 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 3100 -290 3100 -320 {}
-N 3100 -260 3100 -290 {}
-N 3060 -260 3040 -260 {}
-C {lab_pin.sym} 3040 -260 0 0 {name=l15 lab=pdb}
-N 3100 -230 3100 -130 {}
-T {switch, clamp on exactly while
-the pull-down is; L 0.5 because
-at 0.15 it leaked 2.7 nA into VG
-at ff, 85 C, 0.12 mV of offset} 3160 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3080 -100 0 0 {name=MCL L=0.5 W=480 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_wire.sym} 3100 -180 0 1 {name=l17 lab=cs}
-N 3100 -100 3140 -100 {}
-N 3140 -100 3140 -320 {}
-N 3060 -100 3060 -40 {}
-N 3060 -40 3100 -40 {}
-N 3100 -70 3100 -40 {}
-N 3100 -40 3100 60 {}
-N 3040 60 3100 60 {}
-T {regular-VT diode, wide,
-holds VG 0.05 to 0.2 V below
-its working level, VDD-referred} 3160 -110 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -240 0 0 {name=MIBP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 2820 -270 2820 -320 {}
-N 2820 -240 2820 -270 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -120 0 0 {name=MIBN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 2820 -120 2820 -90 {}
-N 2820 -90 2820 -70 {}
-C {lab_pin.sym} 2820 -70 0 1 {name=l19 lab=vss}
-N 2780 -240 2780 -120 {}
-N 2780 -120 2780 -20 {}
-N 2820 -210 2820 -180 {}
-N 2820 -180 2820 -150 {}
-C {lab_wire.sym} 2820 -180 0 1 {name=l20 lab=pdb}
-T {inverse of pd for
-the clamp, minimum size} 2700 -310 0 0 0.2 0.2 {}

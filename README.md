@@ -54,7 +54,7 @@ notes 3.8 and 11 and from a clean run stopped after its ramp runs.
 |---|---|---|---|---|---|
 | VREF after calibration, 10 and 100 us ramps (V) | 0.585 to 0.715 | 0.6521 | 0.6491 to 0.6493 | 0.6568 | extracted core |
 | VREF at code 100000, before calibration (mV) | | 652.0 | 649.1 | 656.7 | model |
-| Model against transistors (mV) | 2 or less | 0.068 | 0.011 | 0.078 | model and extracted core |
+| Model against transistors (mV) | 2 or less | 0.068 | 0.012 | 0.084 | model and extracted core |
 | VREF sigma before calibration (mV) | | 2.44 | 2.43 | 2.49 | model |
 | VREF sigma after calibration (mV) | 3 or less | 1.51 (30 samples) | | | extracted core, earlier release |
 | VREF sigma after calibration (mV) | | 1.75 | 1.76 | 1.77 | model |
@@ -68,7 +68,7 @@ notes 3.8 and 11 and from a clean run stopped after its ramp runs.
 | Line regulation, 1.62 to 1.98 V at DC, 10 samples (mV/V) | -5 to 5 (own) | -1.50 to -0.23 | -1.78 to -0.27 | -1.08 to -0.002 | extracted core, earlier release |
 | Output resistance at 1 kHz, 10 samples (kohm) | 200 (own) | 162.5 to 162.8 | 180.1 to 180.4 | 143.9 to 144.2 | extracted core, earlier release |
 | Input offset left after calibration (mV) | -0.45 to 0.45 | -0.22 to 0.35 (27 samples) | -0.11 to 0.24 (5 samples) | -0.20 to 0.37 (matched and 1 sample) | extracted core |
-| Output noise, 0.1 Hz to 1 MHz (uV rms, estimate from .noise) | 100 (own; unmet at ff_hot, signoff/pending) | 97.3 | 85.7 | 110.8 | extracted core |
+| Output noise, 0.1 Hz to 1 MHz (uV rms, estimate from .noise) | 100 (own; unmet at ff_hot, signoff/pending) | 92.9 | 82.0 | 105.6 | extracted core |
 | Logic: routing violations, setup and hold slack (ns) | 0, 0 or more | 0, 297.6, 0.113 | | | OpenROAD flow, slow and fast Liberty, earlier release |
 
 ## 3. Datasheet
