@@ -1466,8 +1466,9 @@ devices of an extracted leaf count as one contributor under the leaf's name.
 At the release the folding stage's sources and the out-of-loop MP3 and RS3
 made most of the 174 uV at tt. With the folding stage degenerated (1.7) and
 the filter of 11.2, the table gives the largest contributors at each corner
-(``signoff sim signoff/dasrefcal.toml model --corner tt,ss_cold,ff_hot``,
-schematic with dt_pair, r_ratio and in_pair extracted).
+with CH at six units (``signoff sim signoff/dasrefcal.toml model --corner
+tt,ss_cold,ff_hot``, schematic with dt_pair, r_ratio and in_pair extracted).
+With CH at eight units, as released, the totals are 92.9, 82.0 and 105.6 uV.
 
 .. list-table::
    :header-rows: 1
