@@ -21,10 +21,6 @@ xcload vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=31 mf=1 m=1
 * test current into vref, silent until the output resistance run
 iprobe 0 vref dc 0 ac 0
 
-* A node left without a DC path can move a sweep point out of the working
-* state, so every node gets 1e12 ohm to ground, 1 pA at 1 V.
-.options rshunt=1e12
-
 .control
 set num_threads=1
 save v(vref)

@@ -112,10 +112,8 @@ def sweep_deck(header, netlist, code, nodes):
               f".nodeset v(vg)={nodes['vg']:.6f} v(xdut.a)={nodes['a']:.6f} "
               f"v(xdut.b)={nodes['b']:.6f} v(vref)={nodes['vref']:.6f}",
               # At the default tolerances a point that needs gmin stepping
-              # lands up to 0.5 mV off the curve. A node without a DC path can
-              # move a point out of the working state, so every node gets
-              # 1e12 ohm to ground.
-              ".options reltol=1e-6 vntol=1e-8 abstol=1e-14 rshunt=1e12",
+              # lands up to 0.5 mV off the curve.
+              ".options reltol=1e-6 vntol=1e-8 abstol=1e-14",
               f".dc temp {T_MIN:g} {T_MAX:g} {T_STEP:g}",
               ".control", "run", "wrdata tc_sweep.txt v(vref)", ".endc", ".end", ""]
     return "\n".join(lines)
