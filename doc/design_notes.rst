@@ -884,8 +884,7 @@ the option alone was not enough. The fix is in cal_switch: a second switch
 pair from vth to vth_s, of the same size, is on while cal is low, so vth_s
 follows vth outside the search and has a DC path in every DC analysis. When
 cal rises, rz is high for the first half cycle, so the charge of that pair
-lands while the sampling switch still holds vth_s to vth. The option is
-kept in both decks.
+lands while the sampling switch still holds vth_s to vth.
 
 With both, the tc sweep at ss_cold still put five points off the curve
 (1969 ppm/C, ``signoff sim signoff/dasrefcal.toml tc --corner
@@ -893,7 +892,12 @@ tt,ss_cold,ff_hot --samples 0``), while tt (17.6 ppm/C) and ff_hot
 (31.0 ppm/C) lie on it. The off points spread from 0.58 to 0.71 V rather than
 sitting on one second state, which points to another node with no DC path in
 these changes. The start-up clamp of 11.3 was the cause: without it the
-sweep lies on the curve (35.6 ppm/C), and it was taken out.
+sweep lies on the curve (35.6 ppm/C), and it was taken out. With the
+clamp gone and vth_s driven while cal is low, the option was taken out of
+both decks again, and the sweeps read the same 17.7, 35.6 and 31.1 ppm/C
+and the same supply rejection (``signoff sim signoff/dasrefcal.toml tc psrr
+--corner tt,ss_cold,ff_hot --samples 0``, schematic with dt_pair, r_ratio
+and in_pair extracted).
 
 7. Drawn leaves
 ===============
