@@ -139,23 +139,24 @@ N 60 480 300 480 {lab=vg}
 N 300 480 540 480 {lab=vg}
 N 540 480 780 480 {lab=vg}
 
-C {sky130_fd_pr/res_high_po.sym} 100 360 0 0 {name=RS_amp[4:1] W=0.69 L=157.9 mult=1 model=res_high_po spiceprefix=X}
-N 100 330 100 300 {lab=vdd,rs_amp[3:1]}
-C {lab_pin.sym} 100 300 0 0 {name=l15 sig_type=std_logic lab=vdd,rs_amp[3:1]}
-N 100 390 100 420 {lab=rs_amp[3:1],s_amp}
-C {lab_pin.sym} 100 420 0 1 {name=l16 sig_type=std_logic lab=rs_amp[3:1],s_amp}
+C {sky130_fd_pr/res_high_po.sym} 100 360 0 0 {name=RS_amp[2:1] W=0.69 L=157.9 mult=1 model=res_high_po spiceprefix=X}
+N 100 330 100 300 {lab=vdd,rs_amp[1]}
+C {lab_pin.sym} 100 300 0 0 {name=l15 sig_type=std_logic lab=vdd,rs_amp[1]}
+N 100 390 100 420 {lab=rs_amp[1],s_amp}
+C {lab_pin.sym} 100 420 0 1 {name=l16 sig_type=std_logic lab=rs_amp[1],s_amp}
 N 80 360 60 360 {lab=vss}
 C {lab_pin.sym} 60 360 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {0.3 V at 1 uA} 0 250 0 0 0.2 0.2 {}
+T {0.3 V at 2 uA} 0 250 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 600 0 0 {name=MB_amp L=5 W=36 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 600 0 0 {name=MB_amp L=5 W=72 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 60 600 60 480 {lab=vg}
 N 100 570 100 540 {lab=s_amp}
 C {lab_pin.sym} 100 540 0 1 {name=l18 sig_type=std_logic lab=s_amp}
 N 100 600 100 570 {lab=s_amp}
 N 100 630 100 660 {lab=ib_amp}
-T {1 uA copy, W/L a
-quarter of MP2} 110 640 0 0 0.2 0.2 {}
+T {2 uA copy, W/L half
+of MP2, for the pair's
+noise} 110 640 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 340 360 0 0 {name=RS_dac[4:1] W=0.69 L=157.9 mult=1 model=res_high_po spiceprefix=X}
 N 340 330 340 300 {lab=vdd,rs_dac[3:1]}
@@ -209,7 +210,7 @@ N 820 630 820 660 {lab=ib_su}
 T {0.5 uA copy,
 half the width} 830 640 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} -260 -180 2 1 {name=RZ1 W=1 L=100 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -260 -180 2 1 {name=RZ1 W=1 L=50 mult=1 model=res_high_po spiceprefix=X}
 N -260 -150 -260 -120 {lab=vg}
 N -280 -180 -300 -180 {lab=vss}
 C {lab_pin.sym} -300 -180 0 0 {name=l31 sig_type=std_logic lab=vss}
@@ -217,18 +218,20 @@ N -260 -210 -260 -250 {lab=rz_1}
 C {lab_wire.sym} -260 -230 0 0 {name=l32 sig_type=std_logic lab=rz_1}
 T {RZ in two units, puts the
 zero near the loop's second
-pole at ss_cold} -160 -260 0 0 0.2 0.2 {}
+pole at ss_cold with CH} -160 -260 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} -260 -280 2 1 {name=RZ2 W=1 L=100 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -260 -280 2 1 {name=RZ2 W=1 L=50 mult=1 model=res_high_po spiceprefix=X}
 N -280 -280 -300 -280 {lab=vss}
 C {lab_pin.sym} -300 -280 0 0 {name=l33 sig_type=std_logic lab=vss}
 N -260 -310 -260 -350 {lab=vz}
 C {lab_wire.sym} -260 -330 0 0 {name=l34 sig_type=std_logic lab=vz}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} -260 -380 2 1 {name=CH[8:1] W=35 L=35 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -260 -380 2 1 {name=CH[16:1] W=35 L=35 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N -260 -410 -260 -440 {lab=vdd}
-T {8 x 2.5 pF to VDD,
-holds VG in calibration} -160 -400 0 0 0.2 0.2 {}
+T {16 x 2.5 pF to VDD, holds VG
+in calibration. It follows the
+amplifier's gm, so the loop's
+crossing stays near 50 kHz} -160 -400 0 0 0.2 0.2 {}
 
 C {capa.sym} -360 -60 0 0 {name=CW_vg m=1 value=50f}
 N -360 -120 -360 -90 {lab=vg}

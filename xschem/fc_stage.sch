@@ -12,24 +12,24 @@ C {iopin.sym} -40 20 0 1 {name=p4 lab=tail}
 C {iopin.sym} 1540 -320 0 1 {name=p5 lab=fp}
 C {iopin.sym} 2340 -320 0 0 {name=p6 lab=fn}
 C {iopin.sym} 2340 -120 0 0 {name=p7 lab=out}
-C {sky130_fd_pr/nfet_01v8.sym} 80 160 0 0 {name=MNB L=2 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 280 160 0 0 {name=MNT1 L=2 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 480 160 0 0 {name=MNT2 L=2 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 700 160 0 0 {name=MNP L=2 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 940 160 0 0 {name=MNPC L=2 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MPB L=11.2 W=6.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MPNC L=4 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 980 -400 0 1 {name=MPPC1 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 980 -240 0 1 {name=MPPC2 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 160 0 0 {name=MNNC L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1740 -400 0 1 {name=MPF1 L=11.2 W=14 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2140 -400 0 0 {name=MPF2 L=11.2 W=14 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1740 -240 0 1 {name=MPC1 L=1 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2140 -240 0 0 {name=MPC2 L=1 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1740 -20 0 1 {name=MNC1 L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2140 -20 0 0 {name=MNC2 L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1740 160 0 1 {name=MNM1 L=8 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2140 160 0 0 {name=MNM2 L=8 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 80 160 0 0 {name=MNB L=2 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 280 160 0 0 {name=MNT1 L=2 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 160 0 0 {name=MNT2 L=2 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 160 0 0 {name=MNP L=2 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 940 160 0 0 {name=MNPC L=2 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MPB L=11.2 W=12.6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MPNC L=4 W=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 980 -400 0 1 {name=MPPC1 L=8 W=0.84 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 980 -240 0 1 {name=MPPC2 L=8 W=0.84 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 160 0 0 {name=MNNC L=16 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1740 -400 0 1 {name=MPF1 L=11.2 W=28 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2140 -400 0 0 {name=MPF2 L=11.2 W=28 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1740 -240 0 1 {name=MPC1 L=1 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2140 -240 0 0 {name=MPC2 L=1 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 -20 0 1 {name=MNC1 L=1 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2140 -20 0 0 {name=MNC2 L=1 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 160 0 1 {name=MNM1 L=8 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2140 160 0 0 {name=MNM2 L=8 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 1500 -510 0 0 {name=l1 lab=pb}
 C {lab_wire.sym} 1400 -180 0 0 {name=l2 lab=pc}
 C {lab_wire.sym} 960 -330 0 0 {name=l3 lab=pcm}
@@ -37,90 +37,92 @@ C {lab_wire.sym} 1400 -80 0 0 {name=l4 lab=nc}
 C {lab_wire.sym} 1840 -140 0 0 {name=l5 lab=mir}
 C {lab_wire.sym} 1720 70 0 0 {name=l6 lab=xa}
 C {lab_wire.sym} 2160 70 0 0 {name=l7 lab=xb}
-C {sky130_fd_pr/res_high_po.sym} 800 -490 0 0 {name=RB[2:1] W=0.69 L=84 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 800 -490 0 0 {name=RB[2:1] W=0.69 L=42 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 800 -540 0 1 {name=l8 lab=vdd,rb[1]}
 C {lab_pin.sym} 800 -440 0 1 {name=l9 lab=rb[1],sb}
 C {lab_pin.sym} 770 -490 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 720 -450 0 0 {name=l11 lab=sb}
 C {lab_pin.sym} 750 -400 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 1300 -440 0 0 {name=RPN[4:1] W=0.69 L=84 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1300 -440 0 0 {name=RPN[4:1] W=0.69 L=42 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1300 -490 0 1 {name=l13 lab=vdd,rpn[3:1]}
 C {lab_pin.sym} 1300 -390 0 1 {name=l14 lab=rpn[3:1],spn}
 C {lab_pin.sym} 1270 -440 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1220 -450 0 0 {name=l16 lab=spn}
 C {lab_pin.sym} 1250 -400 0 1 {name=l17 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 1720 -500 0 0 {name=RF1 W=0.69 L=84 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1720 -500 0 0 {name=RF1 W=0.69 L=42 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1680 -500 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 1680 -400 0 0 {name=l19 lab=vdd}
 C {lab_wire.sym} 1720 -450 0 0 {name=l20 lab=sf1}
-C {sky130_fd_pr/res_high_po.sym} 2160 -500 0 1 {name=RF2 W=0.69 L=84 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2160 -500 0 1 {name=RF2 W=0.69 L=42 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 2200 -500 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 2200 -400 0 1 {name=l22 lab=vdd}
 C {lab_wire.sym} 2160 -450 0 1 {name=l23 lab=sf2}
-C {sky130_fd_pr/res_high_po.sym} 1300 240 0 0 {name=RNC[10:1] W=0.69 L=157.9 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1300 240 0 0 {name=RNC[10:1] W=0.69 L=78.95 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1300 190 0 1 {name=l24 lab=snc,rnc[9:1]}
 C {lab_pin.sym} 1300 285 0 1 {name=l25 lab=rnc[9:1],vss}
 C {lab_pin.sym} 1270 240 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 1250 160 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1220 210 0 0 {name=l28 lab=snc}
-C {sky130_fd_pr/res_high_po.sym} 1660 240 0 0 {name=RM1[5:1] W=0.69 L=157.9 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1660 240 0 0 {name=RM1[5:1] W=0.69 L=78.95 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1660 190 0 0 {name=l29 lab=sm1,rm1[4:1]}
 C {lab_pin.sym} 1660 285 0 0 {name=l30 lab=rm1[4:1],vss}
 C {lab_pin.sym} 1630 240 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1690 160 0 0 {name=l32 lab=vss}
 C {lab_pin.sym} 1720 210 0 1 {name=l33 lab=sm1}
-C {sky130_fd_pr/res_high_po.sym} 2220 240 0 1 {name=RM2[5:1] W=0.69 L=157.9 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2220 240 0 1 {name=RM2[5:1] W=0.69 L=78.95 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 2220 190 0 1 {name=l34 lab=sm2,rm2[4:1]}
 C {lab_pin.sym} 2220 285 0 1 {name=l35 lab=rm2[4:1],vss}
 C {lab_pin.sym} 2250 240 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 2190 160 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 2160 210 0 0 {name=l38 lab=sm2}
-T {2 x 40 kohm, the drop
-of RF1 at 1 uA keeps
+T {2 x 20 kohm, the drop
+of RF1 at 2 uA keeps
 the 2.2 ratio} 820 -530 0 0 0.2 0.2 {}
-T {4 x 40 kohm, the same
-drop at 0.5 uA} 1320 -480 0 0 0.2 0.2 {}
-T {40 kohm, 0.09 V, lowers the noise
-of MPF1. At 60 kohm MPB starves
+T {4 x 20 kohm, the same
+drop at 1 uA} 1320 -480 0 0 0.2 0.2 {}
+T {20 kohm, 0.09 V, lowers the noise
+of MPF1. At 30 kohm MPB starves
 with VG low at 1.62 V, ff, 85 C,
 and the stage latches there} 1740 -560 0 1 0.2 0.2 {}
-T {40 kohm, as RF1} 2180 -540 0 0 0.2 0.2 {}
-T {10 x 75 kohm, lifts nc
+T {20 kohm, as RF1} 2180 -540 0 0 0.2 0.2 {}
+T {10 x 37 kohm, lifts nc
 by the drop of RM1} 1320 230 0 0 0.2 0.2 {}
-T {5 x 75 kohm, 0.36 V,
+T {5 x 37 kohm, 0.36 V,
 mirror gm down 6 times} 1440 230 0 1 0.2 0.2 {}
-T {5 x 75 kohm, as RM1} 2260 230 0 0 0.2 0.2 {}
+T {5 x 37 kohm, as RM1} 2260 230 0 0 0.2 0.2 {}
 T {diode for ib, weak
 inversion, same L as
 its copies} 110 210 0 0 0.2 0.2 {}
-T {tail half, 1 uA, W/L 10
-for low VDS at ff hot} 310 210 0 0 0.2 0.2 {}
-T {tail half, 1 uA} 510 210 0 0 0.2 0.2 {}
-T {1 uA into MPB} 730 210 0 0 0.2 0.2 {}
-T {0.25 uA into
+T {tail half, 2 uA for the
+pair's noise, W/L 20 for
+low VDS at ff hot} 310 210 0 0 0.2 0.2 {}
+T {tail half, 2 uA} 510 210 0 0 0.2 0.2 {}
+T {2 uA into MPB} 730 210 0 0 0.2 0.2 {}
+T {0.5 uA into
 MPPC1 and MPPC2} 970 210 0 0 0.2 0.2 {}
 T {L 16 and RNC set
 VDS of the mirror} 1240 110 0 0 0.2 0.2 {}
 T {diode for pb, finger W
 close to MPF1 and MPF2} 740 -540 0 0 0.2 0.2 {}
-T {W under 1 um keeps
+T {fingers under 1 um keep
 it out of the bin that
 fails at ss, -20 C} 1030 -460 0 0 0.2 0.2 {}
-T {stack L/W 38 sets
+T {stack L/W 19 sets
 VSD of MPF1, MPF2} 1040 -280 0 0 0.2 0.2 {}
-T {about 0.25 uA for nc,
-W under 1 um as MPPC1} 1230 -360 0 0 0.2 0.2 {}
-T {2.2 uA, 157 um2 for
+T {about 0.5 uA for nc,
+fingers as MPPC1} 1230 -360 0 0 0.2 0.2 {}
+T {4.4 uA, 314 um2 for
 matching at VSD 0.35 V.
 More gate area on pb
 slows start-up.} 1440 -470 0 0 0.2 0.2 {}
 T {cascode, wide
 for low VSG} 1440 -280 0 0 0.2 0.2 {}
 T {NMOS cascode} 1440 -40 0 0 0.2 0.2 {}
-T {mirror, 32 um2; at 128 um2
-its gate behind RM settled in
+T {mirror, 64 um2 behind half the
+RM of 32 um2. At four times the
+RM C of that its gate settled in
 0.8 us and leaned the search} 1440 150 0 0 0.2 0.2 {}
-T {2.25 uA, matched
+T {4.5 uA, matched
 to MPF1} 2300 -440 0 0 0.2 0.2 {}
 T {PMOS cascode} 2300 -270 0 0 0.2 0.2 {}
 T {NMOS cascode} 2300 -40 0 0 0.2 0.2 {}

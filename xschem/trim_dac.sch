@@ -17,7 +17,7 @@ C {iopin.sym} 3300 -380 0 0 {name=p9 lab=t5}
 C {iopin.sym} 3720 -520 0 0 {name=p10 lab=fp}
 C {iopin.sym} 3720 -480 0 0 {name=p11 lab=fn}
 C {iopin.sym} 3860 -380 0 0 {name=p12 lab=cal}
-C {sky130_fd_pr/nfet_01v8.sym} 100 60 0 0 {name=MNB L=5 W=70 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 60 0 0 {name=MNB L=5 W=35.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 660 60 0 0 {name=MU1 L=20 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 420 -240 0 1 {name=MSN0 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -240 0 0 {name=MSP0 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -67,9 +67,10 @@ C {lab_wire.sym} 2880 -240 0 0 {name=l9 lab=tb4}
 C {lab_wire.sym} 2880 -100 0 0 {name=l10 lab=s4}
 C {lab_wire.sym} 3440 -240 0 0 {name=l11 lab=tb5}
 C {lab_wire.sym} 3440 -100 0 0 {name=l12 lab=s5}
-T {W/L 14 against 0.1 per
-unit gives 0.64 mV steps
-at tt, 27 C and a 16 mV
+T {W/L 7.1 against 0.1 per
+unit at 1 uA, with the pair
+at 2 uA a side, gives 0.65 mV
+steps at tt, 27 C and a 16 mV
 range at ss, -20 C} 140 100 0 0 0.2 0.2 {}
 T {bit 0, one unit of
 40 um2 for a 1% match} 690 100 0 0 0.2 0.2 {}
