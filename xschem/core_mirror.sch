@@ -210,7 +210,7 @@ N 820 630 820 660 {lab=ib_su}
 T {0.5 uA copy,
 half the width} 830 640 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} -260 -180 2 1 {name=RZ1 W=1 L=50 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -260 -180 2 1 {name=RZ1 W=1 L=57.1 mult=1 model=res_high_po spiceprefix=X}
 N -260 -150 -260 -120 {lab=vg}
 N -280 -180 -300 -180 {lab=vss}
 C {lab_pin.sym} -300 -180 0 0 {name=l31 sig_type=std_logic lab=vss}
@@ -220,18 +220,18 @@ T {RZ in two units, puts the
 zero near the loop's second
 pole at ss_cold with CH} -160 -260 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} -260 -280 2 1 {name=RZ2 W=1 L=50 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -260 -280 2 1 {name=RZ2 W=1 L=57.1 mult=1 model=res_high_po spiceprefix=X}
 N -280 -280 -300 -280 {lab=vss}
 C {lab_pin.sym} -300 -280 0 0 {name=l33 sig_type=std_logic lab=vss}
 N -260 -310 -260 -350 {lab=vz}
 C {lab_wire.sym} -260 -330 0 0 {name=l34 sig_type=std_logic lab=vz}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} -260 -380 2 1 {name=CH[16:1] W=35 L=35 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -260 -380 2 1 {name=CH[14:1] W=35 L=35 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N -260 -410 -260 -440 {lab=vdd}
-T {16 x 2.5 pF to VDD, holds VG
+T {14 x 2.5 pF to VDD, holds VG
 in calibration. It follows the
-amplifier's gm, so the loop's
-crossing stays near 50 kHz} -160 -400 0 0 0.2 0.2 {}
+amplifier's gm, which puts the
+loop's crossing near 58 kHz} -160 -400 0 0 0.2 0.2 {}
 
 C {capa.sym} -360 -60 0 0 {name=CW_vg m=1 value=50f}
 N -360 -120 -360 -90 {lab=vg}

@@ -19,7 +19,7 @@
 vdd   vdd  0 {vsupply}
 vss   vss  0 0
 vbias bsup 0 {vsupply}
-iamp  bsup ib_amp 1u
+iamp  bsup ib_amp 2u
 idac  bsup ib_dac 1u
 
 vt0 t0 0 0
