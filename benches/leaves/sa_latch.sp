@@ -22,7 +22,7 @@
 .param coarse=25m
 .param swing=0.3
 .param nlevels={2*(nfine + ncoarse) + 1}
-.param icas=1.2u
+.param icas=2.4u
 .param vfold=0.32
 .param vmir=0.25
 .param vcm=0.7
@@ -62,18 +62,18 @@ redge edge 0 1k
 * impedance. Ideal currents feed their sources, so that the drive is exact
 * and the stage's own mismatch does not move it.
 vpf   pfold 0 {vdd - vfold}
-xmpb  pc pc pfold vdd sky130_fd_pr__pfet_01v8 l=1 w=8 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmpb  pc pc pfold vdd sky130_fd_pr__pfet_01v8 l=1 w=16 nf=4
++ ad=2.32 as=3.48 pd=17.16 ps=25.74
 ipb   pc vss {icas}
-xmpc  out pc fn vdd sky130_fd_pr__pfet_01v8 l=1 w=8 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmpc  out pc fn vdd sky130_fd_pr__pfet_01v8 l=1 w=16 nf=4
++ ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 vnm   nmir 0 {vmir}
-xmnb  nc nc nmir vss sky130_fd_pr__nfet_01v8 l=1 w=8 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmnb  nc nc nmir vss sky130_fd_pr__nfet_01v8 l=1 w=16 nf=4
++ ad=2.32 as=3.48 pd=17.16 ps=25.74
 inb   vdd nc {icas}
-xmnc  out nc xb vss sky130_fd_pr__nfet_01v8 l=1 w=8 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmnc  out nc xb vss sky130_fd_pr__nfet_01v8 l=1 w=16 nf=4
++ ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 ifn   vdd fn {icas}
 ixb   xb  vss {icas}
