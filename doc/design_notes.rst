@@ -56,6 +56,14 @@ smaller than with the ideal bias. The larger step at the hot end widens the
 residue of the search, which lies within half a step either side of zero only
 since the centring unit of 3.8.
 
+With the amplifier at twice its bias (11.4), the pair's gm doubled and the
+step referred to the input would have halved. The DAC bias stays at 1 uA and
+the diode is now 35.5 um, so each unit carries twice its former current and
+the step stays 0.647, 0.529 and 0.799 mV at tt, ss_cold and ff_hot (model
+testbench). The same hand run of amp_trim.sp at ss, -20 C, 1.62 V gives a
+range of -16.9 to +17.0 mV. Doubling the DAC bias copy and the diode
+together left the unit current and halved the step, a range of about 8 mV.
+
 1.5 Midscale was not zero
 -------------------------
 
@@ -92,6 +100,11 @@ and MPF was limited to 4.4 uA, so the tail and the DAC pulled fp and fn to
 1.11 V (line regulation read -1270 mV/V in the psrr testbench at ff_hot). At
 40 kohm an operating point started from that state returns to the working
 one.
+
+At twice the bias (11.4) every transistor of the stage is twice as wide with
+the same finger width, so it stays in the same model bin, and every
+degeneration unit is half as long. Current densities and drops are those
+above, so the headroom at ss_cold and at ff, 85 C, 1.62 V is unchanged.
 
 2. DTMOST core and start-up
 ===========================
@@ -1472,7 +1485,8 @@ made most of the 174 uV at tt. With the folding stage degenerated (1.7) and
 the filter of 11.2, the table gives the largest contributors at each corner
 with CH at six units (``signoff sim signoff/dasrefcal.toml model --corner
 tt,ss_cold,ff_hot``, schematic with dt_pair, r_ratio and in_pair extracted).
-With CH at eight units, as released, the totals are 92.9, 82.0 and 105.6 uV.
+With CH at eight units and the amplifier at its former bias the totals were
+92.9, 82.0 and 105.6 uV. The figures of the final design are in 11.4.
 
 .. list-table::
    :header-rows: 1
@@ -1602,20 +1616,94 @@ under its limit, but the clamp then left the DC sweep of the tc testbench at
 ss_cold off the working state (6.7): without the clamp the same sweep reads
 35.6 ppm/C on the curve, with it 1969 ppm/C, and with a 1 Gohm resistor from
 the clamp's source node to VDD still 108.6 ppm/C (``signoff sim`` of copies,
-``tc --corner ss_cold --samples 0``). The clamp was taken out and CH is back
-at eight units, so the start-up at the crossing stays over its limit and is
-listed in signoff/pending.
+``tc --corner ss_cold --samples 0``). The clamp was taken out and CH went back
+to eight units. The start-up at the crossing was met only by the amplifier at
+twice its bias (11.4), which slews VG back twice as fast.
 
-11.4 What remains
------------------
+11.4 The amplifier at twice its bias
+------------------------------------
 
-At ff_hot the noise is 111.4 uV against the budget of 100 uV, and the row is
-listed in signoff/pending with three attempts: a larger filter (11.2), which
-breaks the settling rows, the start-up changes of 11.3, which trade noise for
-start-up time, and a tail of 3 uA in place of 2 uA with the DAC unit scaled to
-keep the step, which gave 100.8 uV at ff_hot with CH at eight units and was
-not kept because the model then disagreed with the transistors by 42 mV at
-code 100000, a state not yet understood. The input pair's thermal noise sets
-the floor. A lower figure needs more current in the pair, with the folding
-stage rebiased for it, or a calibration timeline that leaves the filter more
-time.
+With the loop's band at gm/CH, the input pair's thermal noise power
+integrated at VREF goes as (1/gm)(gm/CH), that is as 1/CH. More bias helps
+only if CH grows with it, and a smaller CH widens the band (11.3). The tail
+of 3 uA alone, the third attempt of the earlier list, gave 100.8 uV because
+neither the folding stage nor CH followed it.
+
+The whole amplifier now runs at twice its bias. ib_amp is 2 uA (MB_amp
+72/5 um, two degeneration units in place of four), every transistor of
+fc_stage is twice as wide and every unit of its degeneration half as long, so
+the tail carries 4 uA, 2 uA a side, and MPF 4.4 uA. The DAC keeps its 1 uA
+bias with a diode half as wide (1.4). CH is 14 units (35 pF) and RZ is
+57 kohm per side in place of 100, so RZ CH and the loop's zero stay where
+they were.
+
+The table gives the sizes tried (``signoff sim signoff/dasrefcal.toml model
+loop startup --corner tt,ss_cold,ff_hot --samples 0 --at tramp=10u``,
+schematic with dt_pair, r_ratio and in_pair extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - CH, RZ
+     - Noise, tt / ss_cold / ff_hot (uV)
+     - Phase margin, tt / ss_cold / ff_hot (deg)
+     - Start-up after a 10 us ramp, tt / ss_cold / ff_hot (us)
+   * - 16 units, 100 kohm
+     - not kept
+     - 120 / 127 / 112 (crossing 71 / 88 / 61 kHz)
+     - not run
+   * - 16 units, 50 kohm
+     - 79.8 / 71.0 / 90.2
+     - 102 / 106 / 98
+     - 12.5 / 19.2 / 1.1
+   * - 14 units, 57 kohm
+     - 81.9 / 72.8 / 92.8
+     - 103.0 / 107.2 / 98.5
+     - 10.9 / 17.6 / 5.5
+   * - 12 units, 67 kohm
+     - 95.8 at ff_hot
+     - not run
+     - 8.9 / 16.1 / not run
+
+With RZ left at 100 kohm the zero fell to about 60 kHz, above which the loop
+gain is set by RZ and not by CH, and the crossing rose. Sixteen units left
+only 0.8 us of the start-up limit at ss_cold, where the pull-down must
+discharge CH while VDD still ramps, and twelve gave too little noise margin,
+so CH is 14 units. The pair's flicker (28.6 uV at ff_hot), the core's
+resistors and the DAC units are now the largest terms after the pair's
+thermal part. The supply current at tt rose from 22.3 to 29.0 uA, within the
+specification's 40 uA.
+
+At the crossing ff, 85 C, 1.62 V the start-up now takes 7.6 us matched and
+5.3 to 9.9 us over four samples (``signoff sim sweeps/crossings.toml startup
+--corner ff_hot_lv --samples 4 --at tramp=10u``), against 21.2 to 24.2 us
+before. The cost is at ss_cold, 17.3 to 18.0 us over four samples against
+12.2 to 13.5 us of the earlier release (``signoff sim signoff/dasrefcal.toml
+startup --corner ss_cold --samples 4 --at tramp=10u``).
+
+11.5 Start-up release changes not kept
+--------------------------------------
+
+Before the amplifier's bias was raised, the start-up circuit alone was
+changed to meet the crossing, in a copy. Runs of the whole circuit with
+internal nodes saved showed that below about 1.4 V of supply, or while B - A
+is more than about 40 mV from balance, the folding stage collapses (fp near
+0.2 V) and the amplifier drives VG up with its whole current. It recovers at
+10.3 to 11 us, and from there the loop settles with a time constant of about
+6 us, so the start-up time rose by about 30 us for each us of later release
+of the pull-down near 7.6 to 8.1 us.
+
+Removing MSR, which raised the core_ok threshold with the core's own current
+while VG fell, and shrinking CZ from 50 to 8 fF released the pull-down
+0.5 us earlier. The crossing then took 4.0 to 10.1 us over eight samples of
+two seeds, but ss_cold took 17.5 to 18.4 us against 12.2 to 13.5 us, and
+before the core conducts z sat at about 0.23 VDD at ff, 85 C, 1.62 V against
+0.06 VDD, nearer the first inverter's threshold of about 0.45 VDD. With CZ
+also removed the circuit stuck with the core off. The amplifier at twice its
+bias met the crossing without that loss of margin against a stuck state, so
+the start-up circuit is unchanged. Tried and rejected on the way, at the
+crossing, matched: an ideal VDD-referred clamp of VG during the pull-down
+(22.1 to 23.8 us, the collapsed amplifier still drove VG 0.1 V too high on
+release), a release when A crosses a threshold (19.5 to 28.4 us, the core
+under-driven), and the pull-down MPD from 0.42/4 to 1.68/2 um (19.5 to
+27.1 us, too weak starts the core late and too strong overshoots).

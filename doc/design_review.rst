@@ -308,10 +308,11 @@ run that now covers it.
        the folding stage and of the out-of-loop MP3 and RS3.
      - medium
      - Folding sources and NMOS mirror degenerated, a five-unit MIM filter
-       on vref (design notes 1.7 and 11). The model testbench prints the
-       densities and the five largest contributors.
-     - Row noise at 100 uV, met at tt and ss_cold and listed in
-       signoff/pending at ff_hot with its three attempts
+       on vref, and the whole amplifier at twice its bias with CH at 35 pF,
+       which halves the input pair's thermal noise power at VREF (design
+       notes 1.7 and 11). The model testbench prints the densities and the
+       five largest contributors.
+     - Row noise at 100 uV at every corner (92.8 uV at ff_hot)
    * - P1
      - Half a DAC unit would move the decisions by a quarter step, because
        one code moves 2 Iu.
@@ -329,8 +330,8 @@ run that now covers it.
      - high
      - The filter is held at five units (12.4 pF); the ramp testbench prints
        how far VREF moved over its last 5 us. The filter also slowed the
-       start-up at ff, 85 C, 1.62 V to 21 to 24 us; a clamp of the pull-down
-       fixed that but broke the DC sweep at ss_cold and was taken out, so that
-       crossing is open (design notes 11.3).
-     - Rows done_settled and final_settled, 5 samples at every corner; the
-       crossing start-up is listed in signoff/pending
+       start-up at ff, 85 C, 1.62 V to 21 to 24 us. The amplifier at twice
+       its bias slews VG back twice as fast and brings it to 5.3 to 9.9 us
+       (design notes 11.3 and 11.4).
+     - Rows done_settled, final_settled and startup_mismatch at every
+       corner; the start-up at the crossings in sweeps/crossings.toml
