@@ -10,7 +10,7 @@ C {iopin.sym} -440 760 0 1 {name=p2 lab=vss}
 C {iopin.sym} -440 -120 0 1 {name=p3 lab=vg}
 C {iopin.sym} 100 60 0 0 {name=p4 lab=a}
 C {iopin.sym} 340 60 0 1 {name=p5 lab=b}
-C {iopin.sym} 740 180 0 0 {name=p6 lab=vref}
+C {iopin.sym} 740 220 0 0 {name=p6 lab=vref}
 C {iopin.sym} 100 660 0 1 {name=p7 lab=ib_amp}
 C {iopin.sym} 340 660 0 1 {name=p8 lab=ib_dac}
 C {iopin.sym} 580 660 0 1 {name=p9 lab=ib_cal}
@@ -20,7 +20,7 @@ N -440 -440 -260 -440 {lab=vdd}
 N -260 -440 1000 -440 {lab=vdd}
 N -440 760 -360 760 {lab=vss}
 N -360 760 1000 760 {lab=vss}
-N 1000 760 1120 760 {lab=vss}
+N 1000 760 1220 760 {lab=vss}
 
 N -440 -120 -360 -120 {lab=vg}
 N -360 -120 -260 -120 {lab=vg}
@@ -36,7 +36,7 @@ C {lab_pin.sym} 100 -180 0 1 {name=l2 sig_type=std_logic lab=rs1[3:1],s1}
 N 80 -240 60 -240 {lab=vss}
 C {lab_pin.sym} 60 -240 0 0 {name=l3 sig_type=std_logic lab=vss}
 T {78.8 kohm, RS2 x 1.05
-for the same 0.3 V drop} 0 -390 0 0 0.2 0.2 {}
+for the same 0.3 V drop} 50 -390 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 0 0 1 {name=MP1 L=10 W=274 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 100 -30 100 -60 {lab=s1}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 340 -180 0 1 {name=l6 sig_type=std_logic lab=rs2[3:1],s2}
 N 320 -240 300 -240 {lab=vss}
 C {lab_pin.sym} 300 -240 0 0 {name=l7 sig_type=std_logic lab=vss}
 T {75 kohm, 0.3 V
-at 3.7 to 4 uA} 240 -390 0 0 0.2 0.2 {}
+at 3.7 to 4 uA} 290 -390 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 0 0 0 {name=MP2 L=10 W=288 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 340 -30 340 -60 {lab=s2}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 740 -180 0 1 {name=l10 sig_type=std_logic lab=rs3[3:1],s3}
 N 720 -240 700 -240 {lab=vss}
 C {lab_pin.sym} 700 -240 0 0 {name=l11 sig_type=std_logic lab=vss}
 T {72.5 kohm, RS2 / 1.034
-for the same 0.3 V drop} 640 -390 0 0 0.2 0.2 {}
+for the same 0.3 V drop} 690 -390 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 0 0 1 {name=MP3 L=10 W=298 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 740 -30 740 -60 {lab=s3}
@@ -102,8 +102,8 @@ N 870 0 870 -120 {lab=vg}
 
 C {sky130_fd_pr/nfet_01v8.sym} 980 0 0 0 {name=MCF L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1000 -30 1000 -440 {lab=vdd}
-N 1000 0 1120 0 {lab=vss}
-N 1120 0 1120 760 {lab=vss}
+N 1000 0 1220 0 {lab=vss}
+N 1220 0 1220 760 {lab=vss}
 T {follower, ncas near VG / 2
 keeps MP3 and MC3 saturated} 1010 -110 0 0 0.2 0.2 {}
 
@@ -123,6 +123,7 @@ T {diode of the stack,
 tens of nA} 1010 160 0 0 0.2 0.2 {}
 
 N 740 180 900 180 {lab=vref}
+N 740 180 740 220 {lab=vref}
 N 900 180 900 210 {lab=vref}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 240 0 0 {name=CF[5:1] W=35 L=35 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 900 270 900 300 {lab=vss}
@@ -131,13 +132,13 @@ T {5 x 2.5 pF, outside the loop,
 filters VREF noise with R3.
 7 units left VREF still moving
 0.08% in 5 us at ss_cold,
-12 us after done} 760 320 0 0 0.2 0.2 {}
+12 us after done} 1015 215 0 0 0.2 0.2 {}
 
 N -40 -120 -40 480 {lab=vg}
-N -40 480 60 480 {lab=vg}
-N 60 480 300 480 {lab=vg}
-N 300 480 540 480 {lab=vg}
-N 540 480 780 480 {lab=vg}
+N -40 480 30 480 {lab=vg}
+N 30 480 270 480 {lab=vg}
+N 270 480 510 480 {lab=vg}
+N 510 480 750 480 {lab=vg}
 
 C {sky130_fd_pr/res_high_po.sym} 100 360 0 0 {name=RS_amp[2:1] W=0.69 L=157.9 mult=1 model=res_high_po spiceprefix=X}
 N 100 330 100 300 {lab=vdd,rs_amp[1]}
@@ -149,7 +150,8 @@ C {lab_pin.sym} 60 360 0 0 {name=l17 sig_type=std_logic lab=vss}
 T {0.3 V at 2 uA} 0 250 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 600 0 0 {name=MB_amp L=5 W=72 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 60 600 60 480 {lab=vg}
+N 60 600 30 600 {lab=vg}
+N 30 600 30 480 {lab=vg}
 N 100 570 100 540 {lab=s_amp}
 C {lab_pin.sym} 100 540 0 1 {name=l18 sig_type=std_logic lab=s_amp}
 N 100 600 100 570 {lab=s_amp}
@@ -168,7 +170,8 @@ C {lab_pin.sym} 300 360 0 0 {name=l21 sig_type=std_logic lab=vss}
 T {0.3 V at 1 uA} 240 250 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 600 0 0 {name=MB_dac L=5 W=36 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 300 600 300 480 {lab=vg}
+N 300 600 270 600 {lab=vg}
+N 270 600 270 480 {lab=vg}
 N 340 570 340 540 {lab=s_dac}
 C {lab_pin.sym} 340 540 0 1 {name=l22 sig_type=std_logic lab=s_dac}
 N 340 600 340 570 {lab=s_dac}
@@ -185,7 +188,8 @@ C {lab_pin.sym} 540 360 0 0 {name=l25 sig_type=std_logic lab=vss}
 T {0.3 V at 1 uA} 480 250 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 600 0 0 {name=MB_cal L=5 W=36 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 540 600 540 480 {lab=vg}
+N 540 600 510 600 {lab=vg}
+N 510 600 510 480 {lab=vg}
 N 580 570 580 540 {lab=s_cal}
 C {lab_pin.sym} 580 540 0 1 {name=l26 sig_type=std_logic lab=s_cal}
 N 580 600 580 570 {lab=s_cal}
@@ -199,10 +203,11 @@ N 820 390 820 420 {lab=rs_su[7:1],s_su}
 C {lab_pin.sym} 820 420 0 1 {name=l28 sig_type=std_logic lab=rs_su[7:1],s_su}
 N 800 360 780 360 {lab=vss}
 C {lab_pin.sym} 780 360 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {8 units, 0.3 V at 0.5 uA} 720 250 0 0 0.2 0.2 {}
+T {8 units, 0.3 V at 0.5 uA} 665 250 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=MB_su L=5 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 780 600 780 480 {lab=vg}
+N 780 600 750 600 {lab=vg}
+N 750 600 750 480 {lab=vg}
 N 820 570 820 540 {lab=s_su}
 C {lab_pin.sym} 820 540 0 1 {name=l30 sig_type=std_logic lab=s_su}
 N 820 600 820 570 {lab=s_su}
@@ -218,7 +223,7 @@ N -260 -210 -260 -250 {lab=rz_1}
 C {lab_wire.sym} -260 -230 0 0 {name=l32 sig_type=std_logic lab=rz_1}
 T {RZ in two units, puts the
 zero near the loop's second
-pole at ss_cold with CH} -160 -260 0 0 0.2 0.2 {}
+pole at ss_cold with CH} -150 -260 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} -260 -280 2 1 {name=RZ2 W=1 L=57.1 mult=1 model=res_high_po spiceprefix=X}
 N -280 -280 -300 -280 {lab=vss}
@@ -231,7 +236,7 @@ N -260 -410 -260 -440 {lab=vdd}
 T {14 x 2.5 pF to VDD, holds VG
 in calibration. It follows the
 amplifier's gm, which puts the
-loop's crossing near 58 kHz} -160 -400 0 0 0.2 0.2 {}
+loop's crossing near 58 kHz} -150 -400 0 0 0.2 0.2 {}
 
 C {capa.sym} -360 -60 0 0 {name=CW_vg m=1 value=50f}
 N -360 -120 -360 -90 {lab=vg}
