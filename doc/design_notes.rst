@@ -404,7 +404,10 @@ Over 10 samples at each corner the latch testbench gives -8.2 to +5.0 mV
 with seed 1 and -5.7 to +3.6 mV with seed 2 (``signoff sim
 signoff/dasrefcal.toml sa_latch --corner tt,ss_cold,ff_hot --samples 10``,
 schematic), against the row's 10 mV either side. Out swings about 35 mV for
-half a step at the input, so 10 mV is about 0.1 mV at the input.
+half a step at the input, so 10 mV is about 0.1 mV at the input. With the
+second switch pair of 6.7 and the output-device copies of the testbench at
+twice the width and current, as the amplifier now is (11.4), the same runs
+give -6.2 to +4.0 mV with seed 1 and -4.4 to +4.9 mV with seed 2.
 
 4. Whole circuit
 ================
