@@ -360,6 +360,18 @@ unchanged (``signoff sim`` of a copy with the smaller mirror, ``ramp
 sigma, B - A read -0.22 to +0.35 mV at tt with a mean of +0.006 mV, so the
 residue is centred.
 
+With the amplifier at twice its bias (11.4) the mirror keeps its RC, since
+its devices are twice as wide behind half the degeneration. Five samples at
+each corner read -0.19 to +0.16 mV with seed 1 and -0.29 to +0.44 mV with
+seed 2, and the matched runs +0.28, +0.21 and +0.38 mV at tt, ss_cold and
+ff_hot (``signoff sim signoff/dasrefcal.toml ramp --corner
+tt,ss_cold,ff_hot --samples 5 [--seed 2] --at tramp=10u``). The largest,
++0.435 mV at ff_hot, lies close to the row's 0.45 mV. At ff_hot the step
+varies from 0.71 to 0.84 mV between codes in the model (``make
+model-trim``), and DAC mismatch adds to that, so half of the largest step
+near the code found already reaches about 0.42 mV. A search centred on the
+mean step cannot keep every residue within half of the mean step there.
+
 3.9 Latch kickback and the threshold it compares with
 -----------------------------------------------------
 
