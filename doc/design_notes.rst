@@ -1352,6 +1352,19 @@ and samples 24 to 30 of both had taken 3.3 to 3.6 CPU minutes each when both
 were stopped. The rise is therefore the machine's pace on that day, not the
 redraw. signoff/pending keeps the best figure, 32.1 minutes.
 
+The clean ``.ci/run`` of the release with the centred calibration, the vref
+filter and the amplifier at twice its bias took 61.4 minutes of wall time and
+455 CPU minutes, with every configuration at SIGNOFF PASS. Its median runs
+were 5.5 minutes for the ramp of 10 us, 3.0 for the start-up of 10 us and
+6.8 for tc, about a quarter over those of the previous clean run, and the
+new latch rows add 30 runs of about half a minute. On the same day, with
+nothing else running, one ramp testbench at tt (``signoff sim
+signoff/dasrefcal.toml ramp --corner tt --samples 0 --at tramp=10u``) was
+started at the same moment in a clone of each release and took 4.9 CPU
+minutes for this one and 5.2 for the previous one, so the larger
+capacitors, the degeneration and the wider amplifier do not make a run
+dearer, and the rise is again the machine's pace under eight runs.
+
 10. Redrawn schematics
 ======================
 

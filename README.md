@@ -40,36 +40,37 @@ so the logic's current is part of the supply current.
 ## 2. Results
 
 The table gives the main figures. Transistor figures come from `signoff run
-signoff/dasrefcal.toml` of this release, on the extracted core: dt_pair,
-r_ratio and in_pair are their netlists extracted from the Magic layout, and
-the other leaves are xschem schematics with the logic in kit cells, all in
-ngspice. Model figures come from the model testbench of the same run, whose
-parameters are fitted to block simulations at each corner. Ranges over
-mismatch samples are given where a row has them. No whole run of this
-release has finished yet, so rows marked earlier release keep the figures of
-the release before it, and the others come from the runs named in design
-notes 3.8 and 11 and from a clean run stopped after its ramp runs.
+signoff/dasrefcal.toml` in the clean `.ci/run` of this release, on the
+extracted core: dt_pair, r_ratio and in_pair are their netlists extracted
+from the Magic layout, and the other leaves are xschem schematics with the
+logic in kit cells, all in ngspice. Model figures come from the model
+testbench of the same run, whose parameters are fitted to block simulations
+at each corner. Ranges over mismatch samples are given where a row has them,
+and a range includes the matched run.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| VREF after calibration, 10 and 100 us ramps (V) | 0.585 to 0.715 | 0.6521 | 0.6491 to 0.6493 | 0.6568 | extracted core |
+| VREF after calibration, 10 and 100 us ramps (V) | 0.585 to 0.715 | 0.6521 | 0.6490 to 0.6492 | 0.6568 | extracted core |
 | VREF at code 100000, before calibration (mV) | | 652.0 | 649.1 | 656.7 | model |
-| Model against transistors (mV) | 2 or less | 0.068 | 0.012 | 0.084 | model and extracted core |
-| VREF sigma before calibration (mV) | | 2.44 | 2.43 | 2.49 | model |
-| VREF sigma after calibration (mV) | 3 or less | 1.51 (30 samples) | | | extracted core, earlier release |
+| Model against transistors (mV) | 2 or less | 0.068 | 0.012 | 0.083 | model and extracted core |
+| VREF sigma before calibration (mV) | | 2.32 | 2.30 | 2.37 | model |
+| VREF sigma after calibration (mV) | 3 or less | 1.53 (30 samples) | | | extracted core |
 | VREF sigma after calibration (mV) | | 1.75 | 1.76 | 1.77 | model |
-| Temperature coefficient, box, -20 to 85 C (ppm/C) | 80, stretch 40 | 17.6 | off-curve DC sweep, signoff/pending | 31.0 | extracted core |
-| Temperature coefficient, 8 samples (ppm/C) | 80 | 16.4 to 28.3 | | | extracted core, earlier release |
+| Temperature coefficient, box, -20 to 85 C (ppm/C) | 80, stretch 40 | 17.7 | 35.7 | 31.1 | extracted core |
+| Temperature coefficient, 8 samples (ppm/C) | 80 | 16.8 to 28.6 | | | extracted core |
 | Calibration done after the ramp end (us) | 50 | 37.5 | 37.5 | 37.5 | extracted core |
-| Start-up within 1% after the ramp end, 4 samples (us) | 20 | 0 to 2.8 | 12.2 to 13.5 | 7.8 to 8.9 | extracted core, earlier release |
-| Supply current after calibration (uA) | 40 | 22.3 | 19.7 | 26.0 | extracted core |
-| Phase margin, 10 samples (deg) | 45 | 99.1 to 99.8 | 103.1 to 104.2 | 95.3 to 95.7 | extracted core, earlier release |
-| Supply rejection at 1 kHz, 10 samples (dB) | 40 | 56.4 to 71.1 | 55.0 to 61.9 | 58.9 to 73.9 | extracted core, earlier release |
-| Line regulation, 1.62 to 1.98 V at DC, 10 samples (mV/V) | -5 to 5 (own) | -1.50 to -0.23 | -1.78 to -0.27 | -1.08 to -0.002 | extracted core, earlier release |
-| Output resistance at 1 kHz, 10 samples (kohm) | 200 (own) | 162.5 to 162.8 | 180.1 to 180.4 | 143.9 to 144.2 | extracted core, earlier release |
-| Input offset left after calibration (mV) | -0.45 to 0.45 | -0.22 to 0.35 (27 samples) | -0.11 to 0.24 (5 samples) | -0.20 to 0.37 (matched and 1 sample) | extracted core |
-| Output noise, 0.1 Hz to 1 MHz (uV rms, estimate from .noise) | 100 (own; unmet at ff_hot, signoff/pending) | 92.9 | 82.0 | 105.6 | extracted core |
-| Logic: routing violations, setup and hold slack (ns) | 0, 0 or more | 0, 297.6, 0.113 | | | OpenROAD flow, slow and fast Liberty, earlier release |
+| Largest error of VREF from the done edge on, 5 samples (%) | 0.5 | 0.13 to 0.19 (30 samples) | 0.05 to 0.09 | 0.10 to 0.11 | extracted core |
+| Movement of VREF over the last 5 us, 5 samples (%) | 0.05 (own) | 0.014 to 0.022 (30 samples) | 0.005 to 0.012 | 0.009 to 0.011 | extracted core |
+| Start-up within 1% after the ramp end, 4 samples (us) | 20 | 10.2 to 11.3 | 17.3 to 18.0 | 0.1 to 7.1 | extracted core |
+| Supply current after calibration (uA) | 40 at typical | 29.0 | 25.4 | 33.9 | extracted core |
+| Phase margin, 10 samples (deg) | 45 | 102.7 to 103.3 | 106.8 to 107.6 | 98.3 to 98.7 | extracted core |
+| Supply rejection at 1 kHz, 10 samples (dB) | 40 | 55.8 to 62.2 | 55.4 to 59.7 | 56.7 to 63.4 | extracted core |
+| Line regulation, 1.62 to 1.98 V at DC, 10 samples (mV/V) | -5 to 5 (own) | -1.60 to -0.72 | -1.71 to -0.79 | -1.29 to -0.43 | extracted core |
+| Output resistance at 1 kHz, 10 samples (kohm) | 200 (own) | 162.5 to 162.7 | 180.0 to 180.3 | 143.9 to 144.1 | extracted core |
+| Input offset left after calibration, 5 samples (mV) | -0.45 to 0.45 (own) | -0.20 to 0.33 (30 samples) | -0.19 to 0.21 | -0.19 to 0.38 | extracted core |
+| Latch offset with kickback, 10 samples (mV) | -10 to 10 (own) | -6.2 to 4.0 over the three corners | | | schematic latch testbench |
+| Output noise, 0.1 Hz to 1 MHz (uV rms, estimate from .noise) | 100 (own) | 81.9 | 72.8 | 92.8 | extracted core |
+| Logic: routing violations, setup and hold slack (ns) | 0, 0 or more | 0, 297.6, 0.113 | | | OpenROAD flow, slow and fast Liberty |
 
 ## 3. Datasheet
 
@@ -130,33 +131,32 @@ kit flops and the latch decisions need (design notes 3.1 and 9).
 
 | Testbench | Time of one run |
 |---|---|
-| ramp, 10 us ramp | 4.4 min |
-| ramp, 100 us ramp | 8.3 min |
-| startup, 10 us ramp | 2.3 min |
-| startup, 100 us ramp | 4.8 min |
-| tc (calibration transient and DC sweep) | 5.2 min |
-| model (block fits, DC and .noise runs) | 37 s |
-| loop | 3 s |
-| psrr (AC, output resistance and a DC sweep of VDD) | 13 s |
-| flow (OpenROAD, calibration logic) | 1.7 min |
+| ramp, 10 us ramp | 5.5 min |
+| ramp, 100 us ramp | 11.2 min |
+| startup, 10 us ramp | 3.0 min |
+| startup, 100 us ramp | 5.8 min |
+| tc (calibration transient and DC sweep) | 6.8 min |
+| sa_latch (latch testbench) | 31 s |
+| model (block fits, DC and .noise runs) | 52 s |
+| loop | 8 s |
+| psrr (AC, output resistance and a DC sweep of VDD) | 26 s |
+| flow (OpenROAD, calibration logic) | 1.9 min |
 
-No whole `.ci/run` of this release has been timed yet: the two clean runs of
-its changes were stopped, the first for the DC sweep fault of design notes
-6.7 and the second for its fix. A whole `.ci/run` on a clean clone of the
-previous release, in a new folder with the shared lock folder beside it, an empty HOME and only the system's python3 on
-PATH (`time bash .ci/run`), took 45.0 minutes of wall time and 335 CPU
-minutes (331.4 user, 3.2 system) on the eight cores with nothing else
+A whole `.ci/run` of this release on a clean clone, in a new folder with the
+shared lock folder beside it, an empty HOME and only the system's paths on
+PATH (`time bash .ci/run`), took 61.4 minutes of wall time and 455 CPU
+minutes (451.4 user, 3.6 system) on the eight cores with nothing else
 running, and ended with `SIGNOFF PASS` on every configuration, the locked
-limits compared; the times of one run above are the medians of that run.
-The same clean run of the release before that took 32.1 minutes and 234
-CPU minutes; run side by side on this machine, one ramp testbench at tt of
-each release took the same CPU time per run, so the difference is the
-machine's pace and not the redrawn sheets (design notes section 9). It runs
-46 ramp, 18 startup and 11 tc transients, 66 loop and psrr runs, the model at
-three corners and the OpenROAD flow, besides the leaf configurations, and
-this release adds the latch testbench, 33 runs of about half a minute. CI aims
-at 30 minutes, so the time is listed in `signoff/pending`, and design notes
-section 9 gives its analysis and the attempts on it.
+limits compared. The times of one run above are the medians of that run. It
+runs 46 ramp, 18 startup and 11 tc transients, 66 loop and psrr runs, 30
+latch runs, the model at three corners and the OpenROAD flow, besides the
+leaf configurations. The clean run of the previous release took 45.0 minutes
+and 335 CPU minutes. The latch rows add about 15 CPU minutes. The rest is the
+machine's pace on the day: one ramp testbench at tt of each release, started
+side by side with nothing else running, took 4.9 CPU minutes for this release
+and 5.2 for the previous one (design notes section 9). CI aims at 30 minutes,
+so the time is listed in `signoff/pending`, and design notes section 9 gives
+its analysis and the attempts on it.
 
 The planted faults below are patches that `signoff run` applies to a copy of
 the project. Each must fail its check while the clean copy passes.
