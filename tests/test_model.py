@@ -290,7 +290,7 @@ MPF_FLICKER = 1e-14 * np.log(100)
 RS3_THERMAL = 2 * 9e-16 * 99
 
 
-def read_case(name="noise1.raw"):
+def read_case(name="noise_plot.txt"):
     return noise.read_ascii_raw(os.path.join(CASES, name))
 
 
@@ -324,13 +324,13 @@ def test_breakdown_fails_when_the_sum_misses_onoise_total(scale):
 
 def test_spot_density_and_noise_lines():
     total = np.sqrt(MPF_THERMAL + MPF_FLICKER + RS3_THERMAL)
-    result = noise.read_noise(os.path.join(CASES, "noise1.raw"), total, (10.0,))
+    result = noise.read_noise(os.path.join(CASES, "noise_plot.txt"), total, (10.0,))
     assert result["spot"][10.0] == pytest.approx(np.sqrt(4e-16 + 1e-15 + 2 * 9e-16), rel=1e-9)
     lines = bench.noise_lines(result, count=1)
     assert len(lines) == 2 and "xcore.xmirror.xrs3" in lines[1] and "xmpf1" not in lines[1]
 
 
-@pytest.mark.parametrize("name", ["noise1_garbled.raw", "noise1_short.raw"])
+@pytest.mark.parametrize("name", ["noise_plot_garbled.txt", "noise_plot_short.txt"])
 def test_garbled_noise_file_fails(name):
     with pytest.raises(ValueError):
         read_case(name)
@@ -338,7 +338,7 @@ def test_garbled_noise_file_fails(name):
 
 def test_missing_noise_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        noise.read_noise(str(tmp_path / "noise1.raw"), 1e-6)
+        noise.read_noise(str(tmp_path / "noise_plot.txt"), 1e-6)
 
 
 def test_breakdown_ranks_the_larger_device_first_in_either_order():
