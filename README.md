@@ -58,7 +58,7 @@ and a range includes the matched run.
 | VREF sigma after calibration (mV) | | 1.75 | 1.76 | 1.77 | model |
 | Temperature coefficient, box, -20 to 85 C (ppm/C) | 80, stretch 40 | 17.7 | 35.7 | 31.1 | extracted core |
 | Temperature coefficient, 8 samples (ppm/C) | 80 | 16.8 to 28.6 | | | extracted core |
-| Calibration done after the ramp end (us) | 50 | 37.5 | 37.5 | 37.5 | extracted core |
+| Calibration done after the ramp end (us) (rst_n released 2 us after the ramp end) | 50 | 37.5 | 37.5 | 37.5 | extracted core |
 | Largest error of VREF from the done edge on, 5 samples (%) | 0.5 | 0.13 to 0.19 (30 samples) | 0.05 to 0.09 | 0.10 to 0.11 | extracted core |
 | Movement of VREF over the last 5 us, 5 samples (%) | 0.05 (own) | 0.014 to 0.022 (30 samples) | 0.005 to 0.012 | 0.009 to 0.011 | extracted core |
 | Start-up within 1% after the ramp end, 4 samples (us) | 20 | 10.2 to 11.3 | 17.3 to 18.0 | 0.1 to 7.1 | extracted core |
