@@ -144,19 +144,24 @@ kit flops and the latch decisions need (design notes 3.1 and 9).
 
 A whole `.ci/run` of this release on a clean clone, in a new folder with the
 shared lock folder beside it, an empty HOME and only the system's paths on
-PATH (`time bash .ci/run`), took 61.4 minutes of wall time and 455 CPU
-minutes (451.4 user, 3.6 system) on the eight cores with nothing else
+PATH (`time bash .ci/run`), took 95.6 minutes of wall time and 700 CPU
+minutes (694.8 user, 4.9 system) on the eight cores with nothing else
 running, and ended with `SIGNOFF PASS` on every configuration, the locked
-limits compared. The times of one run above are the medians of that run. It
-runs 46 ramp, 18 startup and 11 tc transients, 66 loop and psrr runs, 30
-latch runs, the model at three corners and the OpenROAD flow, besides the
-leaf configurations. The clean run of the previous release took 45.0 minutes
-and 335 CPU minutes. The latch rows add about 15 CPU minutes. The rest is the
-machine's pace on the day: one ramp testbench at tt of each release, started
-side by side with nothing else running, took 4.9 CPU minutes for this release
-and 5.2 for the previous one (design notes section 9). CI aims at 30 minutes,
-so the time is listed in `signoff/pending`, and design notes section 9 gives
-its analysis and the attempts on it.
+limits compared. It runs 46 ramp, 18 startup and 11 tc transients, 66 loop
+and psrr runs, 30 latch runs, the model at three corners and the OpenROAD
+flow, besides the leaf configurations. This release differs from the one
+before it, with the amplifier at twice its bias, in its documents alone. The
+clean run of that release took 61.4 minutes and 455 CPU minutes (451.4 user,
+3.6 system) with the same circuits, testbenches and logic, so the rise is the
+machine's pace on the day. The times of one run above are the medians of that
+61.4-minute run; those of this run were not tabulated. The clean run of the
+release before the doubled bias took 45.0 minutes and 335 CPU minutes. The
+latch rows add about 15 CPU minutes. The rest was the machine's pace on that
+day: one ramp testbench at tt of each of those two releases, started side by
+side with nothing else running, took 4.9 CPU minutes for the one with the
+doubled bias and 5.2 for the one before it (design notes section 9). CI aims
+at 30 minutes, so the time is listed in `signoff/pending`, and design notes
+section 9 gives its analysis and the attempts on it.
 
 The planted faults below are patches that `signoff run` applies to a copy of
 the project. Each must fail its check while the clean copy passes.
