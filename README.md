@@ -152,8 +152,9 @@ and psrr runs, 30 latch runs, the model at three corners and the OpenROAD
 flow, besides the leaf configurations. This release differs from the one
 before it, with the amplifier at twice its bias, in its documents alone. The
 clean run of that release took 61.4 minutes and 455 CPU minutes (451.4 user,
-3.6 system) with the same circuits, testbenches and logic, so the rise is the
-machine's pace on the day. The times of one run above are the medians of that
+3.6 system) with the same circuits, testbenches and logic, so the rise comes
+from outside the tree. The machine's pace on the day is the likely cause; it
+was not measured on this run. The times of one run above are the medians of that
 61.4-minute run; those of this run were not tabulated. The clean run of the
 release before the doubled bias took 45.0 minutes and 335 CPU minutes. The
 latch rows add about 15 CPU minutes. The rest was the machine's pace on that
